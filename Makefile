@@ -1,0 +1,31 @@
+# sasbiq daily commands, all through signoff
+
+CONFIG := signoff/sasbiq.toml
+CORNER ?= tt
+IB1 ?= 80u
+IB2 ?= 40u
+AMP ?= 0.2
+FREQ ?= 1e6
+PYTHON ?= python3
+
+# CORNER=ss or ff picks the locked cold or hot corner from TEMP
+locked_corner = $(shell case "$(CORNER)" in \
+  ss|ff) if [ -n "$(TEMP)" ] && awk 'BEGIN { exit !($(TEMP) < 27) }'; then echo $(CORNER)_cold; else echo $(CORNER)_hot; fi ;; \
+  *) echo $(CORNER) ;; esac)
+
+at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
+
+.PHONY: ac thd tune qtune noise power stab offset cccii test signoff
+
+ac tune qtune noise power stab offset cccii:
+	$(call sim,$@)
+
+thd:
+	$(call sim,thd) --at amp=$(AMP) --at freq=$(FREQ)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)

@@ -1,0 +1,198 @@
+sasbiq CCCII block bench
+
+.param ib=80e-6
+
+* supply, mid-rail and bias
+Vdd vdd 0 DC {vdd} PWL(0 0 1u {vdd})
+Vmid mid 0 DC {vdd/2} PWL(0 0 1u {vdd/2})
+Rmid mid vcm 50
+Ibias bias 0 DC {ib} PWL(0 0 1u {ib})
+Rbias bias 0 10meg
+
+* Y drive
+Vy drive 0 DC {vdd/2} AC 0
+Ry drive y 1k
+
+* X, Z+ and Z- held at vcm
+Vx x vcm DC 0 AC 0
+Vzp zp vcm DC 0 AC 0
+Vzn zn vcm DC 0 AC 0
+
+* core wiring on X and the Z nets, kept here because a drawn core drops its own estimates
+Cwire_x vcm 0 0.2p
+Cwire_zp zp 0 0.2p
+Cwire_zn zn 0 0.2p
+
+xdut vdd 0 y x zp zn bias sasbiq_cccii
+
+.control
+set num_threads=1
+set pi2 = 6.283185307
+set worst = 0
+set failed = 0
+
+foreach tag 40 80 160
+  let ibv = $tag * 1e-6
+  alterparam ib = $&ibv
+  reset
+
+  * Y level that zeroes the X current
+  dc vy 0.5 1.5 2m
+  let ix = i(vx)
+  let vys = v(drive)
+  let k = 0
+  let found = 0
+  let level = 0
+  repeat 499
+    if found = 0
+      if ix[k] * ix[k+1] <= 0
+        let level = vys[k] - ix[k] * (vys[k+1] - vys[k]) / (ix[k+1] - ix[k])
+        let found = 1
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    echo "no Y level zeroes the X current at $tag uA"
+    set failed = 1
+    continue
+  end
+  set ylevel = "$&level"
+  alter vy dc = $ylevel
+
+  * power-up transient, then the operating point it settles to
+  save i(vdd) i(vx) v(x) v(y)
+  tran 2n 6u uic
+  save all
+  let end = length(time) - 1
+  let ixt = abs(i(vx)[end])
+  let iddt = -i(vdd)[end] - ibv
+  let offt = v(x)[end] - v(y)[end]
+  set idd_tran = "$&iddt"
+  set off_tran = "$&offt"
+  if ixt > 1e-6
+    echo "X current did not settle at $tag uA"
+    set failed = 1
+    continue
+  end
+
+  * a failed op turns into a transient one, so it must agree with the settled transient
+  op
+  let iddo = -i(vdd) - ibv
+  let drift = abs(iddo - $idd_tran) / $idd_tran
+  if drift > 0.01
+    echo "operating point disagrees with the transient at $tag uA"
+    set failed = 1
+    continue
+  end
+  * headroom of the followers, the X stage and the follower sources
+  let spare = 1
+  let margin = abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < spare
+    let spare = margin
+  end
+  let margin = abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if margin < spare
+    let spare = margin
+  end
+  let margin = abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < spare
+    let spare = margin
+  end
+  let margin = abs(@m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if margin < spare
+    let spare = margin
+  end
+  let margin = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if margin < spare
+    let spare = margin
+  end
+  let margin = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < spare
+    let spare = margin
+  end
+  set spare_op = "$&spare"
+
+  * Rx from Y to the X current, as the filter uses it, and the Z current gains
+  alter vy ac = 1
+  ac dec 10 1e5 1e8
+  let rx = 1 / real(i(vx)[0] / v(y)[0])
+  let gain_p = i(vzp) / i(vx)
+  let gain_n = -i(vzn) / i(vx)
+  let band = real(frequency) le 2.01e7
+  let error_p = vecmax(abs(mag(gain_p) - 1) * band)
+  let error_n = vecmax(abs(mag(gain_n) - 1) * band)
+  if error_p > $worst
+    set worst = "$&error_p"
+  end
+  if error_n > $worst
+    set worst = "$&error_n"
+  end
+  set rx_$tag = "$&rx"
+  alter vy ac = 0
+
+  if $tag = 80
+    let beta_p = real(gain_p[10])
+    let beta_n = real(gain_n[10])
+    set beta_p = "$&beta_p"
+    set beta_n = "$&beta_n"
+
+    * X port resistance with Y held, over Rx gives the Y to X voltage gain
+    alter vx ac = 1
+    ac dec 10 1e5 1e7
+    let alpha = real(-v(x)[0] / i(vx)[0]) / $rx_80
+    set alpha = "$&alpha"
+
+    * Z+ admittance, wiring included
+    alter vx ac = 0
+    alter vzp ac = 1
+    ac dec 10 1e5 1e7
+    let yz = -i(vzp) / v(zp)
+    let cz = imag(yz[20]) / ($pi2 * 1e7) * 1e15
+    let rz = 1e-3 / real(yz[10])
+    set cz = "$&cz"
+    set rz = "$&rz"
+
+    * Y input admittance
+    alter vzp ac = 0
+    alter vy ac = 1
+    ac dec 10 1e5 1e7
+    let yy = (v(drive) - v(y)) / 1k / v(y)
+    let cy = imag(yy[20]) / ($pi2 * 1e7) * 1e15
+    set cy = "$&cy"
+    alter vy ac = 0
+
+    let idd_ua = $idd_tran * 1e6
+    set idd = "$&idd_ua"
+  end
+
+  if $tag = 160
+    let offset_mv = $off_tran * 1e3
+    let spare_mv = $spare_op * 1e3
+    set offset = "$&offset_mv"
+    set spare160 = "$&spare_mv"
+  end
+end
+
+if $failed = 0
+  let rx_ohm = $rx_80
+  let rx40_ohm = $rx_40
+  let rx160_ohm = $rx_160
+  let beta_err_pct = $worst * 100
+  echo "rx_ohm = $&rx_ohm"
+  echo "rx40_ohm = $&rx40_ohm"
+  echo "rx160_ohm = $&rx160_ohm"
+  echo "offset_mv = $offset"
+  echo "spare_mv = $spare160"
+  echo "beta_p = $beta_p"
+  echo "beta_n = $beta_n"
+  echo "alpha = $alpha"
+  echo "beta_err_pct = $&beta_err_pct"
+  echo "cz_ff = $cz"
+  echo "rz_kohm = $rz"
+  echo "cy_ff = $cy"
+  echo "idd_ua = $idd"
+end
+.endc
+
+.end

@@ -1,0 +1,14 @@
+sasbiq low-pass distortion
+.param ib1=80e-6 ib2=40e-6 amp=0.2 freq=1e6
+.param tstop={4e-6 + 6/freq} tstep={1/(freq*400)}
+vdd vdd 0 {vdd}
+vsig src mid dc 0 sin(0 {amp/2} {freq})
+.include "$ROOT/benches/fixture.spice"
+.tran {tstep} {tstop} 0 {tstep}
+
+.control
+set num_threads=1
+run
+write thd.raw v(lp) v(vin)
+.endc
+.end

@@ -1,0 +1,61 @@
+* sasbiq filter core
+
+.subckt sasbiq_core vdd vss vin vcm lp bp hp bias_ddcc bias_c1 bias_c2
+
+* conveyors
+XDDCC vdd vss vin lp qn hp hp bp vcm bias_ddcc sasbiq_ddcc
+XCCCII1 vdd vss bp vcm lp vcm bias_c1 sasbiq_cccii
+XCCCII2 vdd vss bp vcm vdd qn bias_c2 sasbiq_cccii
+
+* R1, four parallel 6.4 kOhm units from hp to vcm
+XR1A hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6    ; 1.6 kOhm in all at tt, long units for the corner spread
+XR1B hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
+XR1C hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
+XR1D hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
+
+* R2, eight parallel 4.53 kOhm units from qn to vcm
+XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5    ; 566 Ohm in all, equal to Rx2 for 0 dB band-pass peak
+XR2B qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+XR2C qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+XR2D qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+XR2E qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+XR2F qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+XR2G qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+XR2H qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+
+* C1, four MIM units on bp
+XC1A bp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3    ; unit shared with C2 so the ratio tracks, size centres f0
+XC1B bp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC1C bp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC1D bp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+
+* C2, sixteen MIM units on lp
+XC2A lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3    ; four times C1 for Q = 1 at the default biases
+XC2B lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2C lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2D lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2E lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2F lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2G lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2H lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2I lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2J lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2K lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2L lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2M lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2N lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2O lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3
+
+* wire estimates
+Cw_vin vin vss 30f
+Cw_hp hp vss 100f
+Cw_bp bp vss 100f
+Cw_lp lp vss 150f
+Cw_qn qn vss 50f
+Cw_vcm vcm vss 200f
+Cw_bias_ddcc bias_ddcc vss 20f
+Cw_bias_c1 bias_c1 vss 20f
+Cw_bias_c2 bias_c2 vss 20f
+
+.ends sasbiq_core

@@ -1,0 +1,304 @@
+"""Filter figures from the ngspice raw files of the sasbiq benches."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .raw import read_raw
+
+HALF_POWER_DB = -10 * math.log10(2)
+TUNE_BIASES = ("20", "160")
+QTUNE_BIASES = ("12.5", "25", "40", "70", "100")
+STAB_BIASES = ("20", "80", "160")
+NOISE_BAND = (1e3, 100e6)
+THD_HARMONICS = range(2, 10)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def crossing(x, y, level, start, step):
+    """x where y first passes level, walking from index start by step."""
+    index = start
+    while 0 <= index + step < len(y):
+        here, there = y[index], y[index + step]
+        if (here - level) * (there - level) <= 0 and here != there:
+            return x[index] + (level - here) * (x[index + step] - x[index]) / (there - here)
+        index += step
+    raise MeasureError("level is not crossed inside the sweep")
+
+
+def at_frequency(freq, y, frequency):
+    if not freq[0] <= frequency <= freq[-1]:
+        raise MeasureError(f"{frequency:.4g} Hz is outside the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    return np.interp(np.log(frequency), np.log(freq), y)
+
+
+def sweep(raw):
+    freq = raw.scale
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{raw.path}: frequency scale is not positive and increasing")
+    return freq
+
+
+def transfer(raw, name):
+    return raw.vector(name) / raw.vector("v(vin)")
+
+
+# band-pass centre and Q
+
+def center_frequency(freq, gain):
+    phase = np.unwrap(np.angle(gain))
+    falling = np.flatnonzero((phase[:-1] >= 0) & (phase[1:] < 0))
+    if not falling.size:
+        raise MeasureError("band-pass phase does not fall through zero inside the sweep")
+    index = falling[0]
+
+    # We interpolate tan(phase) instead of the phase because it is close to
+    # linear in log f for a biquad, which keeps coarse sweeps accurate at high Q.
+    pair = slice(index, index + 2)
+    if np.all(np.abs(phase[pair]) < math.pi / 2):
+        phase = np.tan(phase)
+    return math.exp(crossing(np.log(freq), phase, 0.0, index, 1))
+
+
+def quality_factor(freq, gain, f0):
+    level = db(gain)
+    peak = int(np.argmax(level))
+    if peak in (0, len(level) - 1):
+        raise MeasureError("band-pass peak is at the edge of the sweep")
+
+    # refine the peak on 1/|H|^2, which is nearly a parabola in log f there
+    around = slice(peak - 1, peak + 2)
+    a, b, c = np.polyfit(np.log(freq[around]), np.abs(gain[around]) ** -2, 2)
+    peak_db = -10 * math.log10(c - b * b / (4 * a)) if a > 0 else level[peak]
+
+    low = crossing(np.log(freq), level, peak_db + HALF_POWER_DB, peak, -1)
+    high = crossing(np.log(freq), level, peak_db + HALF_POWER_DB, peak, 1)
+    return f0 / (math.exp(high) - math.exp(low)), peak_db
+
+
+def bandpass(raw):
+    freq = sweep(raw)
+    gain = transfer(raw, "v(bp)")
+    f0 = center_frequency(freq, gain)
+    q, peak_db = quality_factor(freq, gain, f0)
+    return f0, q, peak_db
+
+
+# loop gain
+
+def loop_margin(freq, loop):
+    if not (abs(loop[0]) > 1 and abs(np.angle(loop[0])) < math.pi / 4):
+        raise MeasureError("loop gain at the lowest frequency is not large, positive and real")
+    magnitude = np.log(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    falling = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+    if not falling.size:
+        raise MeasureError("loop gain magnitude never falls through 1 inside the sweep")
+    log_ugf = crossing(np.log(freq), magnitude, 0.0, falling[0], 1)
+    return math.exp(log_ugf), 180 + np.interp(log_ugf, np.log(freq), phase)
+
+
+# distortion
+
+def distortion(time, source, output, samples=128):
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time scale goes backwards")
+    keep = np.concatenate(([True], step > 0))
+    time, source, output = time[keep], source[keep], output[keep]
+
+    # period from rising mean-crossings of the input in the second half
+    late = time >= (time[0] + time[-1]) / 2
+    t, v = time[late], source[late]
+    mean = np.trapezoid(v, t) / (t[-1] - t[0])
+    rising = np.flatnonzero((v[:-1] < mean) & (v[1:] >= mean))
+    edges = [crossing(t, v, mean, index, 1) for index in rising]
+    periods = len(edges) - 1
+    if periods < 3:
+        raise MeasureError(f"only {max(periods, 0)} whole input periods in the second half, need 3")
+    period = (edges[-1] - edges[0]) / periods
+
+    # uniform resampling of the last whole periods
+    uniform = edges[0] + period / samples * np.arange(periods * samples)
+    spectrum = np.fft.rfft(CubicSpline(time, output)(uniform)) / (periods * samples)
+    power = np.abs(spectrum) ** 2
+    harmonics = sum(power[h * periods] for h in THD_HARMONICS)
+    return 10 * math.log10(harmonics / power[periods]), 2 * math.sqrt(power[periods])
+
+
+# noise
+
+def band_power(freq, power, low=NOISE_BAND[0], high=NOISE_BAND[1]):
+    """Integral of power over [low, high], taken as a power law between points."""
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"noise sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
+    x = np.log(freq)
+    inside = (x > math.log(low)) & (x < math.log(high))
+    x = np.concatenate(([math.log(low)], x[inside], [math.log(high)]))
+    y = np.interp(x, np.log(freq), power)
+
+    width = np.diff(x)
+    start = y[:-1] * np.exp(x[:-1])
+    trapezoid = (start + y[1:] * np.exp(x[1:])) / 2 * width
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        rate = np.log(y[1:] / y[:-1]) / width + 1
+        law = np.where(np.abs(rate * width) < 1e-9, start * width, start * np.expm1(rate * width) / rate)
+    usable = (y[:-1] > 0) & (y[1:] > 0) & np.isfinite(law)
+    return float(np.sum(np.where(usable, law, trapezoid)))
+
+
+def device_totals(names):
+    """Per-device noise vectors, without the generator parts under each."""
+    devices = [n for n in names if n.lower().startswith("onoise") and n.lower() != "onoise_spectrum"]
+
+    # Resistors add _thermal and _1overf to the device name, MOS devices add
+    # .id, .1overf, .rd and so on, so a part is a device name plus one suffix.
+    def is_part(name):
+        return any(name[len(other)] in "_." and not re.search(r"[_.]", name[len(other) + 1:])
+                   for other in devices if len(name) > len(other) + 1 and name.startswith(other))
+    return [n for n in devices if not is_part(n)]
+
+
+# figures per bench
+
+def ac_figures(directory):
+    raw = read_raw(Path(directory) / "ac.raw", ("v(lp)", "v(bp)", "v(hp)", "v(vcm)", "v(vin)"))
+    freq = sweep(raw)
+    f0, q, peak_db = bandpass(raw)
+    lp_db = at_frequency(freq, db(transfer(raw, "v(lp)")), f0 / 100)
+    hp_db = at_frequency(freq, db(transfer(raw, "v(hp)")), 5 * f0)
+    return {
+        "f0_mhz": f0 / 1e6,
+        "q": q,
+        "bp_peak_db": peak_db,
+        "lp_db": lp_db,
+        "hp_db": hp_db,
+        "gain_err_db": max(abs(lp_db), abs(hp_db)),
+        "vcm_db": at_frequency(freq, db(transfer(raw, "v(vcm)")), f0),
+    }
+
+
+def tune_figures(directory):
+    f0 = {bias: bandpass(read_raw(Path(directory) / f"tune_{bias}.raw", ("v(bp)", "v(vin)")))[0]
+          for bias in TUNE_BIASES}
+    return {"f0_20_mhz": f0["20"] / 1e6, "f0_160_mhz": f0["160"] / 1e6, "f0_ratio": f0["160"] / f0["20"]}
+
+
+def qtune_figures(directory):
+    runs = {bias: bandpass(read_raw(Path(directory) / f"qtune_{bias}.raw", ("v(bp)", "v(vin)")))
+            for bias in QTUNE_BIASES}
+    q = [run[1] for run in runs.values()]
+    reference = runs["40"][0]
+    shift = max(abs(run[0] - reference) / reference * 100 for run in runs.values())
+    return {"q_min": min(q), "q_max": max(q), "q_ratio": max(q) / min(q), "f0_shift_pct": shift}
+
+
+def thd_figures(directory):
+    raw = read_raw(Path(directory) / "thd.raw", ("v(lp)", "v(vin)"))
+    thd_db, amplitude = distortion(raw.scale, raw.vector("v(vin)"), raw.vector("v(lp)"))
+    return {"thd_db": thd_db, "lp_amp_mv": amplitude * 1e3}
+
+
+def noise_figures(directory, parts=()):
+    raw = read_raw(Path(directory) / "noise.raw", ("frequency", "onoise_spectrum"))
+    freq = sweep(raw)
+    total = band_power(freq, raw.vector("onoise_spectrum") ** 2)
+    figures = {"vn_uv": math.sqrt(total) * 1e6}
+    if not parts:
+        return figures
+
+    # device totals must add up to the output noise, or parts are counted twice
+    devices = {name: band_power(freq, raw.vector(name) ** 2) for name in device_totals(raw.names)}
+    if abs(sum(devices.values()) / total - 1) > 0.01:
+        raise MeasureError(f"device noise adds up to {100 * sum(devices.values()) / total:.1f}% "
+                           f"of onoise_spectrum in {len(devices)} vectors")
+    for name, pattern in parts:
+        matched = [power for device, power in devices.items() if re.search(pattern, device)]
+        if not matched:
+            raise MeasureError(f"part {name} ({pattern}) matches no noise device")
+        figures[f"{name}_share_pct"] = 100 * sum(matched) / total
+    return figures
+
+
+def stab_figures(directory):
+    figures, margins, ratios = {}, [], []
+    for bias in STAB_BIASES:
+        raw = read_raw(Path(directory) / f"stab_{bias}.raw", ("tloop", "v(bp)", "v(vin)"))
+        ugf, pm = loop_margin(sweep(raw), raw.vector("tloop"))
+        f0 = bandpass(raw)[0]
+        figures.update({f"pm{bias}_deg": pm, f"ugf{bias}_mhz": ugf / 1e6, f"f0_{bias}_mhz": f0 / 1e6})
+        margins.append(pm)
+        ratios.append(ugf / f0)
+    figures.update({"pm_deg": min(margins), "ugf_ratio": min(ratios)})
+    return figures
+
+
+BENCHES = {
+    "ac": ac_figures,
+    "tune": tune_figures,
+    "qtune": qtune_figures,
+    "thd": thd_figures,
+    "noise": noise_figures,
+    "stab": stab_figures,
+}
+
+
+def part_option(text):
+    name, equals, pattern = text.partition("=")
+    if not equals or not re.fullmatch(r"[A-Za-z]\w*", name):
+        raise argparse.ArgumentTypeError(f"expected NAME=REGEX, got {text!r}")
+    try:
+        re.compile(pattern)
+    except re.error as error:
+        raise argparse.ArgumentTypeError(f"bad regex {pattern!r}: {error}") from None
+    return name, pattern
+
+
+def measure(bench, directory, parts=()):
+    if parts and bench != "noise":
+        raise MeasureError("--part applies to the noise bench only")
+    figures = BENCHES[bench](directory, parts) if bench == "noise" else BENCHES[bench](directory)
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"non-finite figures: {', '.join(bad)}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sasbiq.measure", description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="directory of the raw files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--part", type=part_option, action="append", default=[], metavar="NAME=REGEX",
+                        help="noise share of the devices whose vector name matches REGEX")
+    args = parser.parse_args(argv)
+
+    directory = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("measure: no --dir given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(args.bench, directory, args.part)
+    except Exception as error:
+        reason = " ".join(str(error).split()) or type(error).__name__
+        print(f"measure {args.bench}: {reason}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

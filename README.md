@@ -1,0 +1,86 @@
+# sasbiq
+
+sasbiq is an electronically tunable continuous-time biquad for SKY130. From one high-impedance input it gives low-pass, band-pass and high-pass voltage outputs at the same time, with a pole frequency near 10 MHz. It is meant for the signal channel of an impedance or lock-in analyser, where one bias current (IB1) tunes f0 and a second one (IB2) sets Q.
+
+The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum ("A Design of Electronically Tunable Voltage-mode Universal Filter with High Input Impedance", section II.C), rebuilt for one 1.8 V supply. A DDCC and two CCCIIs drive the grounded MIM capacitors C1 and C2 and the res_high_po resistors R1 and R2.
+
+```
+              +------------------------------------------+
+  vin ------->| Y1                                       |
+  lp  --+---->| Y2      DDCC      X |----+----------------------> hp
+  qn  --|-+-->| Y3                  |    |
+        | |   |  Z-  Z+          xs |<---+       R1 (hp to vcm)
+        | |   +--+---+---------------+
+        | |     vcm  |
+        | |          +---------------+-------------------------> bp
+        | |          |               |       C1 (bp to vss)
+        | |    +-----v-----+   +-----v-----+
+        | |    | Y  CCCII1 |   | Y  CCCII2 |
+        | |    | X = vcm   |   | X = vcm   |
+        | |    | Z+ Z-=vcm |   | Z+=vdd Z- |
+        | |    +--+--------+   +--------+--+
+        +-|-------+ lp, C2 (lp to vss)  |
+          +-----------------------------+ qn, R2 (qn to vcm)
+```
+
+| output | transfer | at the default biases |
+|---|---|---|
+| hp | s^2 / D | unity above f0 |
+| bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
+| lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
+
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1). The CCCII X resistance Rx goes as 1/sqrt(IB), so f0 goes as IB1^(1/4) and Q as IB1^(1/4)/IB2^(1/2).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| vin | input | signal input, a gate only, biased at vdd/2 |
+| vcm | input | mid-rail reference, vdd/2 through a source resistance |
+| ib1 | input | bias current into the pin, 20 to 160 uA (default 80 uA), tunes f0 |
+| ib2 | input | bias current into the pin, 12.5 to 100 uA (default 40 uA), sets Q |
+| lp, bp, hp | output | low-pass, band-pass and high-pass outputs |
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| sasbiq | cells/sasbiq.spice | core and bias |
+| sasbiq_core | cells/sasbiq_core.spice | DDCC, two CCCIIs, R1, R2, C1, C2 |
+| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC with two NMOS input pairs |
+| sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice |
+| sasbiq_bias | cells/sasbiq_bias.spice | cascoded mirrors from ib1 and ib2 to each block |
+
+Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS and an estimated wire capacitance on each net. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q.
+
+RESULTS
+
+## Getting started
+
+On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice and signoff, the first command installs the Python packages into a virtual environment and prints f0, Q and the passband gains at the default biases. The second runs the tests of the measurement code.
+
+    python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
+    PATH=$PWD/.venv/bin:$PATH make test
+
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, offset, cccii) and `make signoff`, which runs the whole sign-off.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off. `signoff run signoff/sasbiq.toml` runs every bench at every corner and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending |
+| ngspice | all circuit simulation, with the PDK's combined models as signoff supplies them |
+| Python 3 with numpy, scipy and spicelib | the sasbiq package reads the raw files and computes the figures. spicelib, a maintained reader, parses ngspice's raw files, and sasbiq/raw.py adds the strict checks of header, byte count and finite data that spicelib leaves out |
+| pytest | tests of the measurement code |
+
+CI (.ci/run) installs what is missing, builds a virtual environment from requirements.txt, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It fails on SIGNOFF FAIL or ERROR.
+
+## Files
+
+    cells/        one subcircuit a file
+    benches/      ngspice decks, one per figure group, and the shared fixture
+    sasbiq/       raw reading and measurement
+    tests/        pytest, cases/ (own inputs), fixtures/ (outside data), faults/ (patches)
+    signoff/      sasbiq.toml, the locked sasbiq.limits.toml, pending
+    doc/          design review and design notes
