@@ -128,11 +128,13 @@ def read_raw(path, required=()):
     # spicelib logs its own complaints, which we turn into exceptions instead
     logging.getLogger("spicelib").setLevel(logging.ERROR)
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
+        # Read every trace in one pass. A lazy read goes through the file once
+        # per trace, which took 16 s and 6 GB on a noise file of 1837 vectors.
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
         if len(raw.plots) != 1:
             raise RawFileError(f"{path}: {len(raw.plots)} plots, expected one")
         names = list(raw.get_trace_names())
-        vectors = {name: np.asarray(raw.get_wave(name)) for name in names}
+        vectors = {name: np.array(raw.get_trace(name).get_wave()) for name in names}
     except RawFileError:
         raise
     except Exception as error:
