@@ -1,107 +1,63 @@
 sasbiq DDCC loop stability
-.include "$ROOT/cells/sasbiq_ddcc.spice"
+.param ib1=80e-6 ib2=40e-6
 
-.param ib=80e-6
+* whole filter at the same bias, for f0
+vdd vdd 0 {vdd}
+vsig src mid dc 0 ac 1
+.include "$ROOT/benches/fixture.spice"
 
-* supply, mid-rail and input
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vmid mid 0 {vdd/2}
-Rmid mid vcm 50
-Vin in 0 {vdd/2}
-Rin in y1 1k
+* DDCC alone, Y2 and Y3 at vcm and Z+ held at the band-pass level
+vloop_mid loop_mid 0 {vdd/2}
+rloop_vcm loop_mid loop_vcm 50
+vloop_in loop_in 0 {vdd/2}
+rloop_in loop_in loop_y1 1k
+iloop_bias loop_bias 0 {ib1}
+rloop_bias loop_bias 0 10meg
+xloop vdd 0 loop_y1 loop_vcm loop_vcm loop_x loop_xs loop_zp loop_zn loop_bias sasbiq_ddcc
+vloop_zp loop_zp 0 {vdd/2-0.1}
+vloop_zn loop_zn loop_vcm 0
 
-* bias pin
-Ibias bias vss DC {ib}
-Rbias bias vss 10meg
+* R1 as drawn in the core
+xr1a loop_x loop_vcm 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
+xr1b loop_x loop_vcm 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
+xr1c loop_x loop_vcm 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
+xr1d loop_x loop_vcm 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
 
-* DDCC with Y2 and Y3 at vcm and Z+ held at the band-pass level
-XDUT vdd vss y1 vcm vcm x xs zp zn bias sasbiq_ddcc
-Vzp zp 0 {vdd/2-0.1}
-Vzn zn vcm 0
-
-* R1 in three long segments, 1.6 kOhm at tt
-XR1A x vcm vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-XR1B x vcm vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-XR1C x vcm vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-
-* hp loads
-Cnext x vss 0.25p
-* The drawn core drops its cells' wire estimates, so the hp wiring estimate stays here.
-Cwire x vss 0.3p
+* hp loads. The core's hp wiring estimate is kept here as a bench element,
+* because a drawn core drops its cells' estimates and the margin would read high.
+cloop_next loop_x 0 0.25p
+cloop_wire loop_x 0 0.1p
 
 * Tian probe between x and xs
-Vprobe xs x DC 0 AC 0
-Iprobe 0 x DC 0 AC 0
+vprobe loop_xs loop_x dc 0 ac 0
+iprobe 0 loop_x dc 0 ac 0
 
 .control
 set num_threads=1
-set filetype=binary
-let worst = 1000
-let crossed = 1
-foreach ibias 20 80 160
-  alter Ibias dc = $ibias*1e-6
+foreach microamps 20 80 160
+  alterparam ib1 = {$microamps*1e-6}
+  reset
 
   * voltage injection
-  alter Vprobe acmag = 1
-  alter Iprobe acmag = 0
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
   ac dec 40 10k 20g
-  set vplot = $curplot
+  set voltage_plot = $curplot
 
   * current injection
-  alter Vprobe acmag = 0
-  alter Iprobe acmag = 1
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
   ac dec 40 10k 20g
-  set iplot = $curplot
+  set current_plot = $curplot
 
   * return ratio from the two runs
-  let tv = -{$vplot}.v(x)/{$vplot}.v(xs)
-  let ir = i(Vprobe)
-  let ti = -(1 + ir)/ir
-  let tloop = (tv*ti - 1)/(tv + ti + 2)
-  write stab_{$ibias}.raw tloop
+  let tv = -{$voltage_plot}.v(loop_x) / {$voltage_plot}.v(loop_xs)
+  let ti = -(1 + i(vprobe)) / i(vprobe)
+  let tloop = (tv * ti - 1) / (tv + ti + 2)
+  write stab_{$microamps}.raw tloop v(bp) v(vin)
 
-  * first fall through unity, interpolated on log scales
-  let tmag = mag(tloop)
-  let tph = cph(tloop)*180/pi
-  let npts = length(tmag)
-  let hit = 0
-  if tmag[0] > 1
-    let k = 1
-    while k < npts
-      if hit = 0
-        if tmag[k] < 1
-          let hit = k
-        end
-      end
-      let k = k + 1
-    end
-  end
-  if hit > 0
-    let flo = real(frequency[hit-1])
-    let fhi = real(frequency[hit])
-    let w = log(tmag[hit-1])/(log(tmag[hit-1]) - log(tmag[hit]))
-    let ugf = exp(log(flo) + w*(log(fhi) - log(flo)))/1e6
-    let pm = 180 + tph[hit-1] + w*(tph[hit] - tph[hit-1])
-    let tdc = db(tmag[0])
-    echo "pm{$ibias}_deg = $&pm"
-    echo "ugf{$ibias}_mhz = $&ugf"
-    echo "tdc{$ibias}_db = $&tdc"
-    if pm < worst
-      let worst = pm
-    end
-  else
-    echo "no unity crossing of the loop gain at IB1 = $ibias uA"
-    let crossed = 0
-  end
-
-  destroy $vplot
-  destroy $iplot
-end
-
-if crossed = 1
-  echo "pm_deg = $&worst"
+  destroy $voltage_plot
+  destroy $current_plot
 end
 .endc
-
 .end

@@ -239,7 +239,8 @@ def stab_figures(directory):
         raw = read_raw(Path(directory) / f"stab_{bias}.raw", ("tloop", "v(bp)", "v(vin)"))
         ugf, pm = loop_margin(sweep(raw), raw.vector("tloop"))
         f0 = bandpass(raw)[0]
-        figures.update({f"pm{bias}_deg": pm, f"ugf{bias}_mhz": ugf / 1e6, f"f0_{bias}_mhz": f0 / 1e6})
+        figures.update({f"pm{bias}_deg": pm, f"ugf{bias}_mhz": ugf / 1e6, f"f0_{bias}_mhz": f0 / 1e6,
+                        f"ugf{bias}_ratio": ugf / f0})
         margins.append(pm)
         ratios.append(ugf / f0)
     figures.update({"pm_deg": min(margins), "ugf_ratio": min(ratios)})

@@ -85,8 +85,9 @@ def test_cli_prints_stab(tmp_path):
     result = run_cli("stab", tmp_path)
     assert result.returncode == 0, result.stderr
     assert list(figures(result.stdout)) == [
-        "pm20_deg", "ugf20_mhz", "f0_20_mhz", "pm80_deg", "ugf80_mhz", "f0_80_mhz",
-        "pm160_deg", "ugf160_mhz", "f0_160_mhz", "pm_deg", "ugf_ratio"]
+        "pm20_deg", "ugf20_mhz", "f0_20_mhz", "ugf20_ratio",
+        "pm80_deg", "ugf80_mhz", "f0_80_mhz", "ugf80_ratio",
+        "pm160_deg", "ugf160_mhz", "f0_160_mhz", "ugf160_ratio", "pm_deg", "ugf_ratio"]
 
 
 def test_stab_needs_all_three(tmp_path):
