@@ -54,7 +54,33 @@ D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1). The CCCII X resistance Rx goes as
 
 Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS and an estimated wire capacitance on each net. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q.
 
-RESULTS
+## Results
+
+The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run`. Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. Rows not met are listed in signoff/pending with their reasons.
+
+<!-- results: written by python3 -m sasbiq.results -->
+Figures of `signoff run signoff/sasbiq.toml` on the tree a13e15a-dirty, 2026-12-24. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
+|---|---|---|---|---|---|---|---|
+| f0_typical | 9 to 11 MHz | 10.63 sch |  |  |  |  |  |
+| passband | <= 1 dB | 0.963 sch | 1.041 sch, *missed* | 0.9941 sch | 0.7745 sch | 0.9271 sch |  |
+| f0 | 7 to 13 MHz | 10.63 sch | 7.09 sch | 9.046 sch | 10.03 sch | 12.7 sch |  |
+| f0_tuning | >= 1.5 | 2.177 sch | 2.252 sch | 2.146 sch | 2.287 sch | 1.993 sch |  |
+| q_tuning | >= 2.2 |  |  |  |  |  |  |
+| q_tuning_f0 | <= 5 % |  |  |  |  |  |  |
+| thd | <= -40 dB | -62.14 sch | -51.72 sch | -56.8 sch | -60.44 sch | -28.25 sch, *missed* |  |
+| noise | <= 400 uV |  |  |  |  |  |  |
+| power | <= 3.3 mW | 5.162 sch, *missed* |  |  |  |  |  |
+| stability | >= 45 deg |  |  |  |  |  |  |
+| model_f0 | <= 5 % |  |  |  |  |  |  |
+| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -255 / 54.03 sch, *missed* |
+| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.01984 sch |
+| return_balance | <= -40 dB |  |  |  |  |  |  |
+| cccii_headroom | >= 50 mV |  |  |  |  |  |  |
+| ddcc_bandwidth | >= 10 |  |  |  |  |  |  |
+| ddcc_bandwidth_default | >= 15 |  |  |  |  |  |  |
+<!-- end of results -->
 
 ## Getting started
 
