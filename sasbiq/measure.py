@@ -86,6 +86,14 @@ def quality_factor(freq, gain, f0):
 
     low = crossing(np.log(freq), level, peak_db + HALF_POWER_DB, peak, -1)
     high = crossing(np.log(freq), level, peak_db + HALF_POWER_DB, peak, 1)
+
+    # A pole pair in the right half-plane still gives a peak in an AC sweep,
+    # but the phase rises through it and its zero crossing lies elsewhere.
+    phase = np.unwrap(np.angle(gain))
+    if np.interp(high, np.log(freq), phase) >= np.interp(low, np.log(freq), phase):
+        raise MeasureError("band-pass phase rises through the peak, so the filter is unstable")
+    if not low <= math.log(f0) <= high:
+        raise MeasureError(f"band-pass phase zero at {f0:.4g} Hz lies outside the -3 dB band")
     return f0 / (math.exp(high) - math.exp(low)), peak_db
 
 

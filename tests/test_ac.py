@@ -92,6 +92,14 @@ def test_coarse_sweep_keeps_f0(q):
     assert close(quality_factor(freq, bp, f0)[0], q, 0.02)
 
 
+def test_unstable_biquad_is_refused():
+    freq = np.logspace(5, 9, 401)
+    s = 1j * freq / 9.34e6
+    bp = (s / 20) / (s * s - s / 20 + 1)
+    with pytest.raises(MeasureError, match="unstable"):
+        quality_factor(freq, bp, 9.34e6)
+
+
 # tuning
 
 def test_tune_ratio(tmp_path):
