@@ -16,9 +16,9 @@ locked_corner = $(shell case "$(CORNER)" in \
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: ac thd tune qtune noise power stab offset cccii test signoff
+.PHONY: ac thd tune qtune noise power stab bandwidth offset cccii test signoff
 
-ac tune qtune noise power stab offset cccii:
+ac tune qtune noise power stab bandwidth offset cccii:
 	$(call sim,$@)
 
 thd:

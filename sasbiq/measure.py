@@ -241,17 +241,27 @@ def noise_figures(directory, parts=()):
     return figures
 
 
+def loop_figures(directory, bias):
+    raw = read_raw(Path(directory) / f"stab_{bias}.raw", ("tloop",))
+    return raw, loop_margin(sweep(raw), raw.vector("tloop"))
+
+
 def stab_figures(directory):
-    figures, margins, ratios = {}, [], []
+    figures = {}
     for bias in STAB_BIASES:
-        raw = read_raw(Path(directory) / f"stab_{bias}.raw", ("tloop", "v(bp)", "v(vin)"))
-        ugf, pm = loop_margin(sweep(raw), raw.vector("tloop"))
+        ugf, pm = loop_figures(directory, bias)[1]
+        figures.update({f"pm{bias}_deg": pm, f"ugf{bias}_mhz": ugf / 1e6})
+    figures["pm_deg"] = min(figures[f"pm{bias}_deg"] for bias in STAB_BIASES)
+    return figures
+
+
+def bandwidth_figures(directory):
+    figures = {}
+    for bias in STAB_BIASES:
+        raw, (ugf, _) = loop_figures(directory, bias)
         f0 = bandpass(raw)[0]
-        figures.update({f"pm{bias}_deg": pm, f"ugf{bias}_mhz": ugf / 1e6, f"f0_{bias}_mhz": f0 / 1e6,
-                        f"ugf{bias}_ratio": ugf / f0})
-        margins.append(pm)
-        ratios.append(ugf / f0)
-    figures.update({"pm_deg": min(margins), "ugf_ratio": min(ratios)})
+        figures.update({f"f0_{bias}_mhz": f0 / 1e6, f"ugf{bias}_ratio": ugf / f0})
+    figures["ugf_ratio"] = min(figures[f"ugf{bias}_ratio"] for bias in STAB_BIASES)
     return figures
 
 
@@ -262,6 +272,7 @@ BENCHES = {
     "thd": thd_figures,
     "noise": noise_figures,
     "stab": stab_figures,
+    "bandwidth": bandwidth_figures,
 }
 
 

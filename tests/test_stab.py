@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import biquad, figures, run_cli, run_deck, write_bandpass
-from sasbiq.measure import MeasureError, loop_margin, stab_figures
+from conftest import biquad, figures, run_cli, run_deck, write_bandpass, write_raw
+from sasbiq.measure import MeasureError, bandwidth_figures, loop_margin, stab_figures
 
 
 def two_pole(freq, gain, first, second):
@@ -21,7 +21,7 @@ def test_two_pole_loop_from_ngspice(tmp_path):
     for bias, second in (("20", 50e6), ("80", 100e6), ("160", 200e6)):
         run_deck(tmp_path, "two_pole.cir", f"stab_{bias}.raw", a0=1000, f1="10k", f2=second,
                  r=100, l="1u", c="1n", points=20, fstart="1k", fstop="10g")
-    result = stab_figures(tmp_path)
+    result = stab_figures(tmp_path) | bandwidth_figures(tmp_path)
     for bias, second in (("20", 50e6), ("80", 100e6), ("160", 200e6)):
         ugf, pm = two_pole_margin(1000, 10e3, second)
         assert result[f"pm{bias}_deg"] == pytest.approx(pm, abs=1)
@@ -50,7 +50,7 @@ def test_least_margin_and_ratio_in_either_file(tmp_path, worst):
     loops[worst] = lambda f: two_pole(f, 1000, 10e3, 30e6)
     f0s = [9.34e6] * 3
     write_stab(tmp_path, loops, f0s)
-    result = stab_figures(tmp_path)
+    result = stab_figures(tmp_path) | bandwidth_figures(tmp_path)
     ugf, pm = two_pole_margin(1000, 10e3, 30e6)
     assert result["pm_deg"] == pytest.approx(pm, abs=1)
     assert result["pm_deg"] == result[f"pm{worst}_deg"]
@@ -62,7 +62,7 @@ def test_least_ratio_uses_each_files_own_f0(tmp_path, slow):
     loops = {bias: (lambda f: two_pole(f, 1000, 10e3, 100e6)) for bias in ("20", "80", "160")}
     f0s = [12e6 if bias == slow else 6e6 for bias in loops]
     write_stab(tmp_path, loops, f0s)
-    result = stab_figures(tmp_path)
+    result = bandwidth_figures(tmp_path)
     ugf = two_pole_margin(1000, 10e3, 100e6)[0]
     assert result["ugf_ratio"] == pytest.approx(ugf / 12e6, rel=0.01)
 
@@ -85,9 +85,21 @@ def test_cli_prints_stab(tmp_path):
     result = run_cli("stab", tmp_path)
     assert result.returncode == 0, result.stderr
     assert list(figures(result.stdout)) == [
-        "pm20_deg", "ugf20_mhz", "f0_20_mhz", "ugf20_ratio",
-        "pm80_deg", "ugf80_mhz", "f0_80_mhz", "ugf80_ratio",
-        "pm160_deg", "ugf160_mhz", "f0_160_mhz", "ugf160_ratio", "pm_deg", "ugf_ratio"]
+        "pm20_deg", "ugf20_mhz", "pm80_deg", "ugf80_mhz", "pm160_deg", "ugf160_mhz", "pm_deg"]
+    result = run_cli("bandwidth", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result.stdout)) == [
+        "f0_20_mhz", "ugf20_ratio", "f0_80_mhz", "ugf80_ratio", "f0_160_mhz", "ugf160_ratio", "ugf_ratio"]
+
+
+def test_bandwidth_needs_the_filter_copy(tmp_path):
+    freq = np.logspace(2, 10, 161)
+    for bias in ("20", "80", "160"):
+        write_raw(tmp_path / f"stab_{bias}.raw", "AC Analysis",
+                  {"frequency": freq, "tloop": two_pole(freq, 1000, 10e3, 1e8)})
+    assert run_cli("stab", tmp_path).returncode == 0
+    result = run_cli("bandwidth", tmp_path)
+    assert result.returncode != 0 and result.stdout == "" and "v(bp)" in result.stderr
 
 
 def test_stab_needs_all_three(tmp_path):
