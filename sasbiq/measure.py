@@ -255,13 +255,16 @@ def stab_figures(directory):
     return figures
 
 
-def bandwidth_figures(directory):
+def bandwidth_figures(directory, biases=STAB_BIASES):
+    # One bias alone is read where another bias's filter copy has no clean f0,
+    # so that the default-bias row keeps its figure.
     figures = {}
-    for bias in STAB_BIASES:
+    for bias in biases:
         raw, (ugf, _) = loop_figures(directory, bias)
         f0 = bandpass(raw)[0]
         figures.update({f"f0_{bias}_mhz": f0 / 1e6, f"ugf{bias}_ratio": ugf / f0})
-    figures["ugf_ratio"] = min(figures[f"ugf{bias}_ratio"] for bias in STAB_BIASES)
+    if tuple(biases) == STAB_BIASES:
+        figures["ugf_ratio"] = min(figures[f"ugf{bias}_ratio"] for bias in STAB_BIASES)
     return figures
 
 
@@ -287,10 +290,19 @@ def part_option(text):
     return name, pattern
 
 
-def measure(bench, directory, parts=()):
+def measure(bench, directory, parts=(), bias=None):
     if parts and bench != "noise":
         raise MeasureError("--part applies to the noise bench only")
-    figures = BENCHES[bench](directory, parts) if bench == "noise" else BENCHES[bench](directory)
+    if bias is not None and bench != "bandwidth":
+        raise MeasureError("--bias applies to the bandwidth bench only")
+    if bias is not None and bias not in STAB_BIASES:
+        raise MeasureError(f"--bias {bias} is not one of the stab biases {', '.join(STAB_BIASES)}")
+    if bench == "noise":
+        figures = noise_figures(directory, parts)
+    elif bias is not None:
+        figures = bandwidth_figures(directory, (bias,))
+    else:
+        figures = BENCHES[bench](directory)
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
         raise MeasureError(f"non-finite figures: {', '.join(bad)}")
@@ -303,6 +315,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="directory of the raw files (default: $SIGNOFF_DIR)")
     parser.add_argument("--part", type=part_option, action="append", default=[], metavar="NAME=REGEX",
                         help="noise share of the devices whose vector name matches REGEX")
+    parser.add_argument("--bias", metavar="UA",
+                        help="bandwidth of one stab bias alone (IB1 in uA: 20, 80 or 160)")
     args = parser.parse_args(argv)
 
     directory = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -310,7 +324,7 @@ def main(argv=None):
         print("measure: no --dir given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = measure(args.bench, directory, args.part)
+        figures = measure(args.bench, directory, args.part, args.bias)
     except Exception as error:
         reason = " ".join(str(error).split()) or type(error).__name__
         print(f"measure {args.bench}: {reason}", file=sys.stderr)

@@ -2,6 +2,7 @@
 
 import csv
 import datetime
+import json
 import subprocess
 import sys
 import tomllib
@@ -33,7 +34,19 @@ def holds(spec, value):
     return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
 
 
-def table(config, values_csv, label):
+def unmeasured(report, measured):
+    """Rows that the run could not measure in full, with the run's own reason."""
+    items = json.loads(report.read_text())["checks"]["spec"]["items"]
+    return {item["name"]: " ".join(item["text"].split(" see ")[0].split()).rstrip(";")
+            for item in items if item["status"] == "error" or item["name"] not in measured}
+
+
+def measured(values_csv):
+    with open(values_csv, newline="") as handle:
+        return {record["row"] for record in csv.DictReader(handle)}
+
+
+def table(config, values_csv, label, errors=None):
     with open(values_csv, newline="") as handle:
         values = [((record["row"], record["where"]), (float(record["value"]), record["netlist"]))
                   for record in csv.DictReader(handle)]
@@ -56,14 +69,19 @@ def table(config, values_csv, label):
             cells.append(text if met else f"{text}, *missed*")
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {spec['name']}{stretch} | {limit(spec)} | " + " | ".join(cells) + " |")
+    if errors:
+        lines += ["", "Rows that the run could not measure in full, with its reason; their cells above are blank:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in errors.items()]
     return "\n".join(lines)
 
 
 def main():
     config = Path("signoff/sasbiq.toml")
     values_csv = Path("build/signoff/sasbiq/spec/values.csv")
-    if not values_csv.is_file():
-        sys.exit(f"results: {values_csv} is missing; run signoff run {config} first")
+    report = Path("build/signoff/sasbiq/report.json")
+    for needed in (values_csv, report):
+        if not needed.is_file():
+            sys.exit(f"results: {needed} is missing; run signoff run {config} first")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
                             check=True).stdout.strip()
     day = datetime.date.fromtimestamp(values_csv.stat().st_mtime).isoformat()
@@ -75,7 +93,7 @@ def main():
         sys.exit("results: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, label)}\n{END}{tail}")
+    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, label, unmeasured(report, measured(values_csv)))}\n{END}{tail}")
 
 
 if __name__ == "__main__":

@@ -107,3 +107,25 @@ def test_stab_needs_all_three(tmp_path):
     write_stab(tmp_path, loops, [9.34e6] * 2)
     result = run_cli("stab", tmp_path)
     assert result.returncode != 0 and result.stdout == "" and "stab_160.raw" in result.stderr
+
+
+def test_one_bias_is_read_where_another_has_no_f0(tmp_path):
+    loops = {bias: (lambda f: two_pole(f, 1000, 10e3, 100e6)) for bias in ("20", "80", "160")}
+    write_stab(tmp_path, loops, [9.34e6] * 3)
+    freq = np.logspace(2, 10, 161)
+    write_raw(tmp_path / "stab_20.raw", "AC Analysis", {"frequency": freq, "tloop": two_pole(freq, 1000, 10e3, 1e8),
+                                                       "v(bp)": np.zeros_like(freq) + 1e-3, "v(vin)": np.ones_like(freq)})
+    assert run_cli("bandwidth", tmp_path).returncode != 0
+    result = run_cli("bandwidth", tmp_path, "--bias", "80")
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result.stdout)) == ["f0_80_mhz", "ugf80_ratio"]
+    assert figures(result.stdout)["ugf80_ratio"] == pytest.approx(
+        two_pole_margin(1000, 10e3, 100e6)[0] / 9.34e6, rel=0.01)
+
+
+@pytest.mark.parametrize("bench,bias", [("bandwidth", "40"), ("stab", "80")])
+def test_bias_option_is_refused_where_it_does_not_apply(tmp_path, bench, bias):
+    loops = {b: (lambda f: two_pole(f, 1000, 10e3, 100e6)) for b in ("20", "80", "160")}
+    write_stab(tmp_path, loops, [9.34e6] * 3)
+    result = run_cli(bench, tmp_path, "--bias", bias)
+    assert result.returncode != 0 and result.stdout == "" and "--bias" in result.stderr

@@ -59,27 +59,33 @@ Every cell is a hand-written SPICE subcircuit with drain and source areas on eac
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run`. Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. Rows not met are listed in signoff/pending with their reasons.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree a13e15a-dirty, 2026-12-24. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree 12db4c4-dirty, 2026-12-24. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
-| f0_typical | 9 to 11 MHz | 10.63 sch |  |  |  |  |  |
-| passband | <= 1 dB | 0.963 sch | 1.041 sch, *missed* | 0.9941 sch | 0.7745 sch | 0.9271 sch |  |
-| f0 | 7 to 13 MHz | 10.63 sch | 7.09 sch | 9.046 sch | 10.03 sch | 12.7 sch |  |
-| f0_tuning | >= 1.5 | 2.177 sch | 2.252 sch | 2.146 sch | 2.287 sch | 1.993 sch |  |
-| q_tuning | >= 2.2 |  |  |  |  |  |  |
-| q_tuning_f0 | <= 5 % |  |  |  |  |  |  |
-| thd | <= -40 dB | -62.14 sch | -51.72 sch | -56.8 sch | -60.44 sch | -28.25 sch, *missed* |  |
-| noise | <= 400 uV |  |  |  |  |  |  |
-| power | <= 3.3 mW | 5.162 sch, *missed* |  |  |  |  |  |
-| stability | >= 45 deg |  |  |  |  |  |  |
+| f0_typical | 9 to 11 MHz | 10.12 sch |  |  |  |  |  |
+| passband | <= 1 dB | 2.199 sch, *missed* | 1.545 sch, *missed* | 2.225 sch, *missed* | 1.727 sch, *missed* | 2.667 sch, *missed* |  |
+| f0 | 7 to 13 MHz | 10.12 sch | 7.018 sch | 8.393 sch | 10.51 sch | 12.97 sch |  |
+| f0_tuning | >= 1.5 |  |  |  |  |  |  |
+| q_tuning | >= 2.2 | 13.1 sch | 12.65 sch | 11.85 sch | 14.59 sch | 11.65 sch |  |
+| q_tuning_f0 | <= 5 % | 4.377 sch | 1.391 sch | 3.773 sch | 3.069 sch | 13.56 sch, *missed* |  |
+| thd | <= -40 dB | -63.06 sch | -51.68 sch | -58.26 sch | -59.98 sch | -27.46 sch, *missed* |  |
+| noise | <= 400 uV | 136.7 sch | 111.2 sch | 135.1 sch | 149.9 sch | 196.1 sch |  |
+| power | <= 3.3 mW | 2.974 sch |  |  |  |  |  |
+| stability | >= 45 deg | 57.11 sch | 64.48 sch | 62.21 sch | 49.01 sch | 53.82 sch |  |
 | model_f0 | <= 5 % |  |  |  |  |  |  |
-| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -255 / 54.03 sch, *missed* |
-| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.01984 sch |
-| return_balance | <= -40 dB |  |  |  |  |  |  |
-| cccii_headroom | >= 50 mV |  |  |  |  |  |  |
+| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | 2.66 / 49.45 sch, *missed* |
+| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.02399 sch, *missed* |
+| return_balance | <= -40 dB | -34.96 sch, *missed* | -36.64 sch, *missed* | -37.92 sch, *missed* | -30.73 sch, *missed* | -26.19 sch, *missed* |  |
+| cccii_headroom | >= 50 mV | 130.7 sch | 63.95 sch | 75.68 sch | 196.4 sch | 200.5 sch |  |
 | ddcc_bandwidth | >= 10 |  |  |  |  |  |  |
-| ddcc_bandwidth_default | >= 15 |  |  |  |  |  |  |
+| ddcc_bandwidth_default | >= 15 | 10.93 sch, *missed* | 12.92 sch, *missed* | 9.816 sch, *missed* | 14.46 sch, *missed* | 8.095 sch, *missed* |  |
+
+Rows that the run could not measure in full, with its reason; their cells above are blank:
+
+- f0_tuning: 1 of 5 runs gave no value: at ff_hot, the post of bench tune exited with 1: measure tune: band-pass phase zero at 8.912e+06 Hz lies outside the -3 dB band
+- model_f0: there is no [[bench]] named model yet
+- ddcc_bandwidth: 1 of 5 runs gave no value: at ff_hot, the post of bench bandwidth exited with 1: measure bandwidth: band-pass phase zero at 8.912e+06 Hz lies outside the -3 dB band
 <!-- end of results -->
 
 ## Getting started
