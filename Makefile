@@ -9,16 +9,14 @@ FREQ ?= 1e6
 PYTHON ?= python3
 
 # CORNER=ss or ff picks the locked cold or hot corner from TEMP
-locked_corner = $(shell case "$(CORNER)" in \
-  ss|ff) if [ -n "$(TEMP)" ] && awk 'BEGIN { exit !($(TEMP) < 27) }'; then echo $(CORNER)_cold; else echo $(CORNER)_hot; fi ;; \
-  *) echo $(CORNER) ;; esac)
+locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell awk 'BEGIN { print ($(TEMP) < 27) ? "cold" : "hot" }'),hot),$(CORNER))
 
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: ac thd tune qtune noise power stab bandwidth offset cccii test signoff
+.PHONY: ac thd tune qtune noise power stab bandwidth bandwidth_default offset cccii test signoff
 
-ac tune qtune noise power stab bandwidth offset cccii:
+ac tune qtune noise power stab bandwidth bandwidth_default offset cccii:
 	$(call sim,$@)
 
 thd:

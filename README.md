@@ -59,7 +59,7 @@ Every cell is a hand-written SPICE subcircuit with drain and source areas on eac
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run`. Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. Rows not met are listed in signoff/pending with their reasons.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree 12db4c4-dirty, 2026-12-24. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree fb9b0a6, 2026-12-24. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
@@ -90,12 +90,12 @@ Rows that the run could not measure in full, with its reason; their cells above 
 
 ## Getting started
 
-On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice and signoff, the first command installs the Python packages into a virtual environment and prints f0, Q and the passband gains at the default biases. The second runs the tests of the measurement code.
+On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice and signoff, the first command installs the Python packages into a virtual environment and prints f0, Q and the passband gains at the default biases, each held to its rows; like `signoff sim`, it exits with 1 while a row at that point is missed (return_balance and passband, at present). The second runs the tests of the measurement code.
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
     PATH=$PWD/.venv/bin:$PATH make test
 
-The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, offset, cccii) and `make signoff`, which runs the whole sign-off.
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, offset, cccii) and `make signoff`, which runs the whole sign-off.
 
 ## Tools
 
