@@ -26,30 +26,30 @@ XM13 bot yn x x sky130_fd_pr__pfet_01v8_lvt w=220 l=0.35 nf=22 ad=31.9 as=34.8 p
 * top mirror
 XM14 top_s top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1   ; short and near 1 uA/um, keeps XM12 saturated at ss_cold
 XM15 top casp top_s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   ; L = 0.75 for copy accuracy
-XM16 topz_s top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XM17 zp casp topz_s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XM18 topr_s top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XM19 rn casp topr_s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XM16 topz_s top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1   ; Z+ copy of XM14
+XM17 zp casp topz_s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   ; Z+ cascode, as XM15
+XM18 topr_s top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1   ; copy of XM14 into the Z- sink
+XM19 rn casp topr_s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   ; as XM15
 
 * bottom mirror
 XM20 bot_s bot vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   ; dense, bot has room below x
 XM21 bot casn bot_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; L = 0.5 for copy accuracy
-XM22 botz_s bot vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM23 zp casn botz_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XM24 botr_s bot vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM25 rp casn botr_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM22 botz_s bot vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   ; Z+ copy of XM20
+XM23 zp casn botz_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; Z+ cascode, as XM21
+XM24 botr_s bot vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   ; copy of XM20 into the Z- source
+XM25 rp casn botr_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; as XM21
 
 * Z- sink, full-scale turn-round of the XM12 current
-XM26 rn_s rn vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM27 rn casn rn_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XM28 zn_ns rn vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM29 zn casn zn_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM26 rn_s rn vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   ; as XM20, diode of the Z- sink
+XM27 rn casn rn_s vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; as XM21
+XM28 zn_ns rn vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   ; Z- copy of XM26
+XM29 zn casn zn_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; as XM21
 
 * Z- source, full-scale turn-round of the XM13 current
 XM30 rp_s rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1   ; as XM14
 XM31 rp casp rp_s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   ; as XM15
-XM32 zn_ps rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XM33 zn casp zn_ps vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XM32 zn_ps rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1   ; Z- copy of XM30
+XM33 zn casp zn_ps vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   ; as XM15
 
 * wire estimates
 Cw_y y vss 10f
