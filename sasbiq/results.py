@@ -41,15 +41,11 @@ def unmeasured(report, measured):
             for item in items if item["status"] == "error" or item["name"] not in measured}
 
 
-def measured(values_csv):
-    with open(values_csv, newline="") as handle:
-        return {record["row"] for record in csv.DictReader(handle)}
-
-
-def table(config, values_csv, label, errors=None):
+def table(config, values_csv, report, label):
     with open(values_csv, newline="") as handle:
         values = [((record["row"], record["where"]), (float(record["value"]), record["netlist"]))
                   for record in csv.DictReader(handle)]
+    errors = unmeasured(report, {key[0] for key, _ in values})
 
     lines = [f"Figures of {label}. sch marks a schematic simulation, a miss is marked *missed*, "
              "and a blank cell gave no figure in that run.", "",
@@ -93,7 +89,7 @@ def main():
         sys.exit("results: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, label, unmeasured(report, measured(values_csv)))}\n{END}{tail}")
+    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, report, label)}\n{END}{tail}")
 
 
 if __name__ == "__main__":
