@@ -56,7 +56,7 @@ Unless a row says otherwise, each figure comes from the whole run ``signoff run 
      - stretch
      - None yet: a half-width CCCII2 would run too dense at IB2 = 100 uA and endanger q_tuning.
      - offset (stretch row lp_offset)
-     - mean 2.7 mV, mean plus 3 sigma 49.4 mV over 30 samples at tt against 30 mV: missed, stretch.
+     - mean minus 3 sigma 2.7 mV and mean plus 3 sigma 49.4 mV over 30 samples at tt, so a mean near 26 mV and a sigma near 7.8 mV, against +/-30 mV: missed, stretch.
    * - DR8
      - R2 had been sized from the per-width resistor files, whose end term differs from that of the combined models that signoff simulates.
      - not rated in the review
