@@ -1,9 +1,9 @@
 * sasbiq filter core
 
-.subckt sasbiq_core vdd vss vin vcm lp bp hp bias_ddcc bias_c1 bias_c2
+.subckt sasbiq_core vdd vss vin vcm lp bp hp xs bias_ddcc bias_c1 bias_c2
 
 * conveyors
-XDDCC vdd vss vin lp qn hp hp bp vcm bias_ddcc sasbiq_ddcc
+XDDCC vdd vss vin lp qn hp xs bp vcm bias_ddcc sasbiq_ddcc
 XCCCII1 vdd vss bp vcm lp vcm bias_c1 sasbiq_cccii
 XCCCII2 vdd vss bp vcm vdd qn bias_c2 sasbiq_cccii
 
@@ -50,6 +50,7 @@ XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=35.65 l=35.65
 * wire estimates
 Cw_vin vin vss 30f
 Cw_hp hp vss 100f
+Cw_xs xs vss 20f
 Cw_bp bp vss 100f
 Cw_lp lp vss 150f
 Cw_qn qn vss 50f
