@@ -108,15 +108,31 @@ def bandpass(raw):
 # loop gain
 
 def loop_margin(freq, loop):
-    if not (abs(loop[0]) > 1 and abs(np.angle(loop[0])) < math.pi / 4):
-        raise MeasureError("loop gain at the lowest frequency is not large, positive and real")
-    magnitude = np.log(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
+    """Unity-gain frequency and phase margin at the highest unity crossing.
+
+    Broken inside the closed filter, the DDCC's return ratio is small at low
+    frequencies and rises through unity near f0, where its phase follows the
+    filter's Q. The DDCC's own crossing is the highest one.
+    """
+    log_freq = np.log(freq)
+    magnitude = np.log(np.maximum(np.abs(loop), np.finfo(float).tiny))
     falling = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
     if not falling.size:
         raise MeasureError("loop gain magnitude never falls through 1 inside the sweep")
-    log_ugf = crossing(np.log(freq), magnitude, 0.0, falling[0], 1)
-    return math.exp(log_ugf), 180 + np.interp(log_ugf, np.log(freq), phase)
+    if magnitude[-1] >= 0:
+        raise MeasureError("loop gain magnitude rises through 1 again after its last fall, "
+                           "so the highest crossing lies beyond the sweep")
+    index = falling[-1]
+    log_ugf = crossing(log_freq, magnitude, 0.0, index, 1)
+
+    # phase lag at the crossing, taken from 0 to 360 degrees
+    pair = slice(index, index + 2)
+    phase = np.degrees(np.interp(log_ugf, log_freq[pair], np.unwrap(np.angle(loop[pair]))))
+    lag = -phase % 360
+    if lag >= 180:
+        raise MeasureError(f"return ratio leads by {360 - lag:.1f} deg at its highest unity crossing, "
+                           "so the loop is inverted or has no margin")
+    return math.exp(log_ugf), 180 - lag
 
 
 # distortion
@@ -256,8 +272,8 @@ def stab_figures(directory):
 
 
 def bandwidth_figures(directory, biases=STAB_BIASES):
-    # One bias alone is read where another bias's filter copy has no clean f0,
-    # so that the default-bias row keeps its figure.
+    # One bias alone is read where another bias's filter response has no
+    # clean f0, so that the default-bias row keeps its figure.
     figures = {}
     for bias in biases:
         raw, (ugf, _) = loop_figures(directory, bias)

@@ -67,16 +67,83 @@ def test_least_ratio_uses_each_files_own_f0(tmp_path, slow):
     assert result["ugf_ratio"] == pytest.approx(ugf / 12e6, rel=0.01)
 
 
+def in_filter(freq, loop, f0, q):
+    """Return ratio at xs with the filter closed around a DDCC of open-loop gain loop."""
+    s = 1j * np.asarray(freq) / f0
+    return loop / (1 + loop * (1 / s ** 2 + 1 / (q * s)))
+
+
+def notched(freq, gain, first, second, center=1e6, depth=1000):
+    s = 1j * np.asarray(freq) / center
+    return two_pole(freq, gain, first, second) * (s * s + s / (10 * depth) + 1) / (s * s + s / 10 + 1)
+
+
+def top_crossing(function, low, high):
+    """Highest unity crossing of a loop and its margin, found between low and high."""
+    grid = np.logspace(math.log10(low), math.log10(high), 2001)
+    level = np.abs(function(grid)) - 1
+    index = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))[-1]
+    ugf = brentq(lambda f: abs(function(f)) - 1, grid[index], grid[index + 1])
+    return ugf, 180 + math.degrees(np.angle(function(ugf)))
+
+
+@pytest.mark.parametrize("q,second", [(2 ** 0.25, 300e6), (0.6, 600e6), (3.6, 150e6)])
+def test_highest_crossing_in_the_filter(q, second):
+    def loop(f):
+        return in_filter(f, two_pole(f, 1000, 150e3, second), 10e6, q)
+    freq = np.logspace(4, 10, 241)
+    ugf, pm = loop_margin(freq, loop(freq))
+    expected_ugf, expected_pm = top_crossing(loop, 1e4, 1e10)
+    assert ugf == pytest.approx(expected_ugf, rel=0.01)
+    assert pm == pytest.approx(expected_pm, abs=1)
+
+    # the return ratio also rises through 1 near f0, well below the reading
+    assert abs(loop(1e6)) < 1 < abs(loop(ugf / 5))
+
+
+@pytest.mark.parametrize("second", [1e9, 150e6])
+def test_three_crossings_read_the_highest(second):
+    def loop(f):
+        return notched(f, 1000, 100e3, second)
+    freq = np.logspace(2, 10, 321)
+    magnitude = np.abs(loop(freq))
+    assert np.count_nonzero(np.diff(np.sign(magnitude - 1))) == 3
+    ugf, pm = loop_margin(freq, loop(freq))
+    expected_ugf, expected_pm = top_crossing(loop, 1e7, 1e10)
+    assert ugf == pytest.approx(expected_ugf, rel=0.01) and ugf > 1e7
+    assert pm == pytest.approx(expected_pm, abs=1)
+
+
+def test_crossing_beyond_the_sweep_fails():
+    # the notch's falling edge must not be taken for the loop's crossing
+    freq = np.logspace(2, 7, 201)
+    with pytest.raises(MeasureError, match="beyond the sweep"):
+        loop_margin(freq, notched(freq, 1000, 100e3, 1e9))
+
+
 def test_loop_that_never_crosses_one_fails(tmp_path):
     freq = np.logspace(2, 6, 81)
     with pytest.raises(MeasureError, match="never falls through 1"):
         loop_margin(freq, two_pole(freq, 1000, 10e3, 100e6))
+    with pytest.raises(MeasureError, match="never falls through 1"):
+        loop_margin(freq, two_pole(freq, 0.5, 10e3, 100e6))
 
 
-def test_negative_loop_fails():
+@pytest.mark.parametrize("closed", [False, True])
+def test_negative_loop_fails(closed):
     freq = np.logspace(2, 10, 161)
-    with pytest.raises(MeasureError, match="positive and real"):
-        loop_margin(freq, -two_pole(freq, 1000, 10e3, 100e6))
+    loop = -two_pole(freq, 1000, 150e3, 300e6)
+    if closed:
+        loop = in_filter(freq, loop, 10e6, 1)
+    with pytest.raises(MeasureError, match="leads"):
+        loop_margin(freq, loop)
+
+
+def test_unstable_loop_fails():
+    freq = np.logspace(2, 10, 161)
+    loop = two_pole(freq, 1000, 10e3, 100e6) * np.exp(-2j * math.pi * freq * 29e-9)
+    with pytest.raises(MeasureError, match="no margin"):
+        loop_margin(freq, loop)
 
 
 def test_cli_prints_stab(tmp_path):
@@ -92,7 +159,7 @@ def test_cli_prints_stab(tmp_path):
         "f0_20_mhz", "ugf20_ratio", "f0_80_mhz", "ugf80_ratio", "f0_160_mhz", "ugf160_ratio", "ugf_ratio"]
 
 
-def test_bandwidth_needs_the_filter_copy(tmp_path):
+def test_bandwidth_needs_the_filter_response(tmp_path):
     freq = np.logspace(2, 10, 161)
     for bias in ("20", "80", "160"):
         write_raw(tmp_path / f"stab_{bias}.raw", "AC Analysis",
