@@ -14,9 +14,9 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: ac thd tune qtune noise power stab bandwidth bandwidth_default offset cccii test signoff
+.PHONY: ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii test signoff
 
-ac tune qtune noise power stab bandwidth bandwidth_default offset cccii:
+ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii:
 	$(call sim,$@)
 
 thd:

@@ -1,12 +1,12 @@
 * sasbiq test board: sources, bias pins and next-stage loads
 
-* mid-rail, input and bias sources
-vmid mid 0 {vdd/2}
+* mid-rail and bias currents rise with vdd, so a deck that ramps vdd powers up the whole board
+emid mid 0 vdd 0 0.5
 rvcm mid vcm 50
 rvin src vin 1k
-iib1 vdd ib1 {ib1}
+gib1 vdd ib1 vdd 0 {ib1/vdd}
 rib1 ib1 0 10meg
-iib2 vdd ib2 {ib2}
+gib2 vdd ib2 vdd 0 {ib2/vdd}
 rib2 ib2 0 10meg
 
 * next-stage loads

@@ -16,6 +16,11 @@ HALF_POWER_DB = -10 * math.log10(2)
 TUNE_BIASES = ("20", "160")
 QTUNE_BIASES = ("12.5", "25", "40", "70", "100")
 STAB_BIASES = ("20", "80", "160")
+SETTLE_RUNS = tuple((tuning, damping, ramp) for tuning in ("20", "160") for damping in ("12.5", "100")
+                    for ramp in ("slow", "fast"))
+SETTLE_QUIET = 3e-6
+SETTLE_WINDOW = 1e-6
+BURST_LEVEL = 0.05
 NOISE_BAND = (1e3, 100e6)
 THD_HARMONICS = range(2, 10)
 
@@ -163,6 +168,34 @@ def distortion(time, source, output, samples=128):
     return 10 * math.log10(harmonics / power[periods]), 2 * math.sqrt(power[periods])
 
 
+# recovery
+
+def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDOW):
+    """Peak-to-peak output over the last window, after at least quiet without a burst."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time scale goes backwards")
+    if time[-1] - time[0] <= window:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is no longer than the {window:.3g} s window")
+
+    # The burst ends where the input last stands off its final rest level.
+    rest = np.median(source[time >= time[-1] - window])
+    burst = np.flatnonzero(np.abs(source - rest) > BURST_LEVEL)
+    if not burst.size:
+        raise MeasureError(f"no burst in the input, which never leaves {rest:.3f} V by {BURST_LEVEL * 1e3:.0f} mV")
+    after = time[-1] - time[burst[-1]]
+    if after < quiet:
+        raise MeasureError(f"record ends {after * 1e6:.2f} us after the burst, short of {quiet * 1e6:.2f} us of quiet")
+
+    late = time >= time[-1] - window
+    if np.count_nonzero(late) < 10:
+        raise MeasureError(f"only {np.count_nonzero(late)} points in the last {window * 1e6:.2f} us")
+    return float(np.ptp(output[late]))
+
+
+def settle_name(tuning, damping, ramp):
+    return f"settle_{tuning}_{damping.replace('.', 'p')}_{ramp}_mv"
+
+
 # noise
 
 def band_power(freq, power, low=NOISE_BAND[0], high=NOISE_BAND[1]):
@@ -284,6 +317,22 @@ def bandwidth_figures(directory, biases=STAB_BIASES):
     return figures
 
 
+def settle_figures(directory):
+    figures = {}
+    for run in SETTLE_RUNS:
+        path = Path(directory) / f"settle_{'_'.join(run)}.raw"
+        raw = read_raw(path, ("v(bp)", "v(vin)"))
+        if raw.names[0].lower() != "time":
+            raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
+        try:
+            swing = residual_swing(raw.scale, raw.vector("v(bp)"), raw.vector("v(vin)"))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        figures[settle_name(*run)] = swing * 1e3
+    figures["settle_mv"] = max(figures.values())
+    return figures
+
+
 BENCHES = {
     "ac": ac_figures,
     "tune": tune_figures,
@@ -292,6 +341,7 @@ BENCHES = {
     "noise": noise_figures,
     "stab": stab_figures,
     "bandwidth": bandwidth_figures,
+    "settle": settle_figures,
 }
 
 
