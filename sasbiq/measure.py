@@ -13,6 +13,7 @@ from scipy.interpolate import CubicSpline
 from .raw import read_raw
 
 HALF_POWER_DB = -10 * math.log10(2)
+SECOND_PEAK_DB = 20
 TUNE_BIASES = ("20", "160")
 QTUNE_BIASES = ("12.5", "25", "40", "70", "100")
 STAB_BIASES = ("20", "80", "160")
@@ -83,6 +84,17 @@ def quality_factor(freq, gain, f0):
     peak = int(np.argmax(level))
     if peak in (0, len(level) - 1):
         raise MeasureError("band-pass peak is at the edge of the sweep")
+
+    # A hump beside the main peak (a conveyor's own pole pair) makes Q
+    # meaningless. A sweep end still rising counts as a hump cut off.
+    rising = np.concatenate(([True], level[1:] > level[:-1]))
+    falling = np.concatenate((level[:-1] >= level[1:], [True]))
+    humps = np.flatnonzero(rising & falling & (level >= level[peak] - SECOND_PEAK_DB))
+    humps = humps[humps != peak]
+    if humps.size:
+        other = humps[np.argmax(level[humps])]
+        raise MeasureError(f"band-pass has a second peak at {freq[other]:.4g} Hz, "
+                           f"{level[peak] - level[other]:.1f} dB below the one at {freq[peak]:.4g} Hz")
 
     # refine the peak on 1/|H|^2, which is nearly a parabola in log f there
     around = slice(peak - 1, peak + 2)

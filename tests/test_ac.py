@@ -144,3 +144,36 @@ def test_half_power_points_must_be_inside_the_sweep(tmp_path):
     write_bandpass(tmp_path / "tune_160.raw", 9.34e6, 5)
     with pytest.raises(MeasureError, match="not crossed"):
         tune_figures(tmp_path)
+
+
+# second peak
+
+def two_resonances(freq, hump_f0, hump_gain, hump_q=5):
+    return biquad(freq, 10e6, 1)[1] + hump_gain * biquad(freq, hump_f0, hump_q)[1]
+
+
+@pytest.mark.parametrize("hump_f0", [35e6, 2.5e6])
+def test_second_peak_is_refused(tmp_path, hump_f0):
+    freq = np.logspace(4, 9, 501)
+    with pytest.raises(MeasureError, match="second peak"):
+        quality_factor(freq, two_resonances(freq, hump_f0, 0.5), 10e6)
+    write_raw(tmp_path / "ac.raw", "AC Analysis",
+              {"frequency": freq + 0j, "v(lp)": freq * 0j + 1, "v(bp)": two_resonances(freq, hump_f0, 0.5),
+               "v(hp)": freq * 0j + 1, "v(vcm)": freq * 0j + 0.01, "v(vin)": freq * 0j + 1})
+    result = run_cli("ac", tmp_path)
+    assert result.returncode != 0 and result.stdout == "" and "second peak" in result.stderr
+
+
+def test_hump_far_below_the_peak_is_kept():
+    # a hump 30 dB down is left alone and barely moves f0 and Q
+    freq = np.logspace(4, 9, 501)
+    bp = two_resonances(freq, 35e6, 0.03)
+    f0 = center_frequency(freq, bp)
+    assert close(f0, 10e6, 0.02)
+    assert close(quality_factor(freq, bp, f0)[0], 1, 0.05)
+
+
+def test_sweep_end_still_rising_is_refused():
+    freq = np.logspace(4, 7.68, 369)
+    with pytest.raises(MeasureError, match="second peak"):
+        quality_factor(freq, two_resonances(freq, 50e6, 0.5), 10e6)
