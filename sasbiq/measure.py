@@ -333,6 +333,8 @@ def settle_figures(directory):
     figures = {}
     for run in SETTLE_RUNS:
         path = Path(directory) / f"settle_{'_'.join(run)}.raw"
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file, which the deck leaves out where its ac run finds no f0")
         raw = read_raw(path, ("v(bp)", "v(vin)"))
         if raw.names[0].lower() != "time":
             raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
