@@ -1,6 +1,8 @@
 sasbiq low-pass distortion
 .param ib1=80e-6 ib2=40e-6 amp=0.2 freq=1e6
-.param tstop={4e-6 + 6/freq} tstep={1/(freq*400)}
+
+* at least 4 us of settling, then eight periods, so the second half always holds three whole periods
+.param settling={max(ceil(4e-6*freq), 1)} tstop={(settling + 8)/freq} tstep={1/(freq*400)}
 vdd vdd 0 {vdd}
 vsig src mid dc 0 sin(0 {amp/2} {freq})
 .include "$ROOT/benches/fixture.spice"
