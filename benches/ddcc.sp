@@ -54,6 +54,8 @@ meas tran vxend avg v(x) from=5.5u to=6u
 meas tran vyend avg v(y1) from=5.5u to=6u
 let idd_tran = -idd
 let offset_tran = vxend - vyend
+set idd_tran = "$&idd_tran"
+set offset_tran = "$&offset_tran"
 if idd_tran < 1e-6
   echo "DDCC draws no current after power-up"
   set failed = 1
@@ -62,7 +64,7 @@ end
 * a failed op becomes a transient one, so it must agree with the power-up
 op
 let idd_op = -i(vddd)
-let drift = abs(idd_op - idd_tran) / idd_tran
+let drift = abs(idd_op - $idd_tran) / $idd_tran
 if drift > 0.01
   echo "operating point disagrees with the power-up transient"
   set failed = 1
@@ -74,12 +76,18 @@ ac lin 1 10meg 10meg
 let gain_yx = v(x) / v(y1)
 let gain_zp = i(vzp) / i(vix)
 let gain_zn = -i(vzn) / i(vix)
-let y_to_x_gain = mag(gain_yx[0])
-let y_to_x_phase_deg = 180 / pi * ph(gain_yx[0])
-let z_plus_gain = mag(gain_zp[0])
-let z_plus_phase_deg = 180 / pi * ph(gain_zp[0])
-let z_minus_gain = mag(gain_zn[0])
-let z_minus_phase_deg = 180 / pi * ph(gain_zn[0])
+let figure = mag(gain_yx)
+set y_to_x_gain = "$&figure"
+let figure = 180 / pi * ph(gain_yx)
+set y_to_x_phase_deg = "$&figure"
+let figure = mag(gain_zp)
+set z_plus_gain = "$&figure"
+let figure = 180 / pi * ph(gain_zp)
+set z_plus_phase_deg = "$&figure"
+let figure = mag(gain_zn)
+set z_minus_gain = "$&figure"
+let figure = 180 / pi * ph(gain_zn)
+set z_minus_phase_deg = "$&figure"
 
 * input range: slow differential sweep on pair A
 alterparam sweep = 1
@@ -87,7 +95,8 @@ reset
 save v(x) v(y1) v(y2)
 tran 5n 34u
 let dv = v(y1) - v(y2)
-let slope = deriv(v(x)) / deriv(dv)
+* the sweep is flat before 4 us, so the divisor is kept off zero
+let slope = deriv(v(x)) / (deriv(dv) + 1e-12)
 let n = length(time)
 let centre = 0
 let k = 0
@@ -146,14 +155,14 @@ if $failed = 0
   if lower < upper
     let input_range_mv = 1000 * lower
   end
-  let x_offset_mv = 1000 * offset_tran
-  let idd_ua = 1e6 * idd_tran
-  echo "y_to_x_gain = $&y_to_x_gain"
-  echo "y_to_x_phase_deg = $&y_to_x_phase_deg"
-  echo "z_plus_gain = $&z_plus_gain"
-  echo "z_plus_phase_deg = $&z_plus_phase_deg"
-  echo "z_minus_gain = $&z_minus_gain"
-  echo "z_minus_phase_deg = $&z_minus_phase_deg"
+  let x_offset_mv = 1000 * $offset_tran
+  let idd_ua = 1e6 * $idd_tran
+  echo "y_to_x_gain = $y_to_x_gain"
+  echo "y_to_x_phase_deg = $y_to_x_phase_deg"
+  echo "z_plus_gain = $z_plus_gain"
+  echo "z_plus_phase_deg = $z_plus_phase_deg"
+  echo "z_minus_gain = $z_minus_gain"
+  echo "z_minus_phase_deg = $z_minus_phase_deg"
   echo "x_offset_mv = $&x_offset_mv"
   echo "idd_ua = $&idd_ua"
   echo "input_range_mv = $&input_range_mv"

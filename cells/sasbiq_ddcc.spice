@@ -15,10 +15,10 @@ XMB5 ncas bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 
 XMB6 ncas ncas rnc vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; replica of MNC1
 XRNC rnc vss vss sky130_fd_pr__res_high_po w=1.41 l=64   ; 0.15 V for MNL1 and MNL2
 XMB7 pcz nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMB8 pcz pcz rpz vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; replica of PC1
+XMB8 pcz pcz rpz vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRPZ vdd rpz vss sky130_fd_pr__res_high_po w=1.41 l=51   ; 0.12 V for P1 and its copies
 XMB9 ncz bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB10 ncz ncz rnz vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; replica of NC1
+XMB10 ncz ncz rnz vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRNZ rnz vss vss sky130_fd_pr__res_high_po w=1.41 l=51   ; 0.12 V for N1 and its copies
 
 * input pairs, split tails and degeneration
@@ -57,32 +57,32 @@ XMN pd gn x x sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 nf=6 ad=8.7 as=11.6 pd=61.
 XMP nd gp x x sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74   ; own n-well on x
 
 * output current sensing, low-voltage cascode diodes
-XP1 ps1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7   ; wide for MN drain headroom
-XPC1 pd pcz ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XN1 ns1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNC1 nd ncz ns1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XP1 ps1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XPC1 pd pcz ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XN1 ns1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNC1 nd ncz ns1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Z+ copies
-XPZP pz1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
-XPCZP zp pcz pz1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNZP nz1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNCZP zp ncz nz1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPZP pz1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XPCZP zp pcz pz1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNZP nz1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNCZP zp ncz nz1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * inverting mirrors for Z-
-XPZI pz2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16   ; half current
-XPCZI nd2 pcz pz2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN2 ns2 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNC2 nd2 ncz ns2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNZI nz2 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; half current
-XNCZI pd2 ncz nz2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP2 ps2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XPC2 pd2 pcz ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPZI pz2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XPCZI nd2 pcz pz2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XN2 ns2 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC2 nd2 ncz ns2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNZI nz2 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNCZI pd2 ncz nz2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP2 ps2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XPC2 pd2 pcz ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Z- copies
-XPZN pz3 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7   ; back to full scale
-XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XNZN nz3 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16   ; back to full scale
-XNCZN zn ncz nz3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPZN pz3 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNZN nz3 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNCZN zn ncz nz3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * wire estimates, with the own wells of the pair, MN, MDN, MP, MDP and M3
 Cw_bias bias vss 20f
