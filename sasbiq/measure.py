@@ -13,9 +13,15 @@ from scipy.interpolate import CubicSpline
 from .raw import read_raw
 
 HALF_POWER_DB = -10 * math.log10(2)
+SECOND_PEAK_DB = 20
 TUNE_BIASES = ("20", "160")
 QTUNE_BIASES = ("12.5", "25", "40", "70", "100")
 STAB_BIASES = ("20", "80", "160")
+SETTLE_RUNS = tuple((tuning, damping, ramp) for tuning in ("20", "160") for damping in ("12.5", "100")
+                    for ramp in ("slow", "fast"))
+SETTLE_QUIET = 3e-6
+SETTLE_WINDOW = 1e-6
+BURST_LEVEL = 0.05
 NOISE_BAND = (1e3, 100e6)
 THD_HARMONICS = range(2, 10)
 
@@ -79,6 +85,17 @@ def quality_factor(freq, gain, f0):
     if peak in (0, len(level) - 1):
         raise MeasureError("band-pass peak is at the edge of the sweep")
 
+    # A hump beside the main peak (a conveyor's own pole pair) makes Q
+    # meaningless. A sweep end still rising counts as a hump cut off.
+    rising = np.concatenate(([True], level[1:] > level[:-1]))
+    falling = np.concatenate((level[:-1] >= level[1:], [True]))
+    humps = np.flatnonzero(rising & falling & (level >= level[peak] - SECOND_PEAK_DB))
+    humps = humps[humps != peak]
+    if humps.size:
+        other = humps[np.argmax(level[humps])]
+        raise MeasureError(f"band-pass has a second peak at {freq[other]:.4g} Hz, "
+                           f"{level[peak] - level[other]:.1f} dB below the one at {freq[peak]:.4g} Hz")
+
     # refine the peak on 1/|H|^2, which is nearly a parabola in log f there
     around = slice(peak - 1, peak + 2)
     a, b, c = np.polyfit(np.log(freq[around]), np.abs(gain[around]) ** -2, 2)
@@ -108,15 +125,31 @@ def bandpass(raw):
 # loop gain
 
 def loop_margin(freq, loop):
-    if not (abs(loop[0]) > 1 and abs(np.angle(loop[0])) < math.pi / 4):
-        raise MeasureError("loop gain at the lowest frequency is not large, positive and real")
-    magnitude = np.log(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
+    """Unity-gain frequency and phase margin at the highest unity crossing.
+
+    Broken inside the closed filter, the DDCC's return ratio is small at low
+    frequencies and rises through unity near f0, where its phase follows the
+    filter's Q. The DDCC's own crossing is the highest one.
+    """
+    log_freq = np.log(freq)
+    magnitude = np.log(np.maximum(np.abs(loop), np.finfo(float).tiny))
     falling = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
     if not falling.size:
         raise MeasureError("loop gain magnitude never falls through 1 inside the sweep")
-    log_ugf = crossing(np.log(freq), magnitude, 0.0, falling[0], 1)
-    return math.exp(log_ugf), 180 + np.interp(log_ugf, np.log(freq), phase)
+    if magnitude[-1] >= 0:
+        raise MeasureError("loop gain magnitude rises through 1 again after its last fall, "
+                           "so the highest crossing lies beyond the sweep")
+    index = falling[-1]
+    log_ugf = crossing(log_freq, magnitude, 0.0, index, 1)
+
+    # phase lag at the crossing, taken from 0 to 360 degrees
+    pair = slice(index, index + 2)
+    phase = np.degrees(np.interp(log_ugf, log_freq[pair], np.unwrap(np.angle(loop[pair]))))
+    lag = -phase % 360
+    if lag >= 180:
+        raise MeasureError(f"return ratio leads by {360 - lag:.1f} deg at its highest unity crossing, "
+                           "so the loop is inverted or has no margin")
+    return math.exp(log_ugf), 180 - lag
 
 
 # distortion
@@ -145,6 +178,34 @@ def distortion(time, source, output, samples=128):
     power = np.abs(spectrum) ** 2
     harmonics = sum(power[h * periods] for h in THD_HARMONICS)
     return 10 * math.log10(harmonics / power[periods]), 2 * math.sqrt(power[periods])
+
+
+# recovery
+
+def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDOW):
+    """Peak-to-peak output over the last window, after at least quiet without a burst."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time scale goes backwards")
+    if time[-1] - time[0] <= window:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is no longer than the {window:.3g} s window")
+
+    # The burst ends where the input last stands off its final rest level.
+    rest = np.median(source[time >= time[-1] - window])
+    burst = np.flatnonzero(np.abs(source - rest) > BURST_LEVEL)
+    if not burst.size:
+        raise MeasureError(f"no burst in the input, which never leaves {rest:.3f} V by {BURST_LEVEL * 1e3:.0f} mV")
+    after = time[-1] - time[burst[-1]]
+    if after < quiet:
+        raise MeasureError(f"record ends {after * 1e6:.2f} us after the burst, short of {quiet * 1e6:.2f} us of quiet")
+
+    late = time >= time[-1] - window
+    if np.count_nonzero(late) < 10:
+        raise MeasureError(f"only {np.count_nonzero(late)} points in the last {window * 1e6:.2f} us")
+    return float(np.ptp(output[late]))
+
+
+def settle_name(tuning, damping, ramp):
+    return f"settle_{tuning}_{damping.replace('.', 'p')}_{ramp}_mv"
 
 
 # noise
@@ -256,8 +317,8 @@ def stab_figures(directory):
 
 
 def bandwidth_figures(directory, biases=STAB_BIASES):
-    # One bias alone is read where another bias's filter copy has no clean f0,
-    # so that the default-bias row keeps its figure.
+    # One bias alone is read where another bias's filter response has no
+    # clean f0, so that the default-bias row keeps its figure.
     figures = {}
     for bias in biases:
         raw, (ugf, _) = loop_figures(directory, bias)
@@ -265,6 +326,24 @@ def bandwidth_figures(directory, biases=STAB_BIASES):
         figures.update({f"f0_{bias}_mhz": f0 / 1e6, f"ugf{bias}_ratio": ugf / f0})
     if tuple(biases) == STAB_BIASES:
         figures["ugf_ratio"] = min(figures[f"ugf{bias}_ratio"] for bias in STAB_BIASES)
+    return figures
+
+
+def settle_figures(directory):
+    figures = {}
+    for run in SETTLE_RUNS:
+        path = Path(directory) / f"settle_{'_'.join(run)}.raw"
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file, which the deck leaves out where its ac run finds no f0")
+        raw = read_raw(path, ("v(bp)", "v(vin)"))
+        if raw.names[0].lower() != "time":
+            raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
+        try:
+            swing = residual_swing(raw.scale, raw.vector("v(bp)"), raw.vector("v(vin)"))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        figures[settle_name(*run)] = swing * 1e3
+    figures["settle_mv"] = max(figures.values())
     return figures
 
 
@@ -276,6 +355,7 @@ BENCHES = {
     "noise": noise_figures,
     "stab": stab_figures,
     "bandwidth": bandwidth_figures,
+    "settle": settle_figures,
 }
 
 
