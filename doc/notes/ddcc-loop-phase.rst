@@ -10,6 +10,6 @@ The fixes, in the order that they helped:
 - The folded current is 60 uA a side.
 - The stage output carries a 4 um MIM capacitor in series with 12 kOhm of res_high_po to vss. The zero near 350 MHz adds phase where the loop crosses over. Nothing is connected to X.
 
-The same loop now reads 46.7 degrees (ff_cold, IB1 = 160 uA) to 58.0 degrees (ss_cold, IB1 = 20 uA), with its unity-gain frequency between 137 MHz (ss_hot) and 267 MHz (ff_cold) and the same within 3% at every IB1.
+The same loop now reads 46.3 degrees (ff_cold, IB1 = 160 uA) to 57.7 degrees (ss_cold, IB1 = 20 uA), with its unity-gain frequency between 145 MHz (ss_hot) and 280 MHz (ff_cold) and the same within 3% at every IB1.
 
 Figures: the Tian probe between hp and xs in the whole filter, first in a scratch copy of the core and then in the stab bench, `signoff sim signoff/sasbiq.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0` on the schematic.
