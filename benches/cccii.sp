@@ -70,6 +70,8 @@ foreach tag 40 80 160
   let offt = v(x)[end] - v(y)[end]
   set idd_tran = "$&iddt"
   set off_tran = "$&offt"
+  let off_mv = offt * 1e3
+  set offset_$tag = "$&off_mv"
   if ixt > 1e-6
     echo "X current did not settle at $tag uA"
     set failed = 1
@@ -137,6 +139,24 @@ foreach tag 40 80 160
     set beta_p = "$&beta_p"
     set beta_n = "$&beta_n"
 
+    * phases at 10 MHz, the 21st point of the sweep
+    let f_probe = real(frequency[20])
+    if abs(f_probe - 1e7) > 1
+      echo "phase probe is not at 10 MHz"
+      set failed = 1
+    end
+    let deg = 180 / 3.14159265358979
+    let gx = i(vx) / v(y)
+    let gx_deg = cph(gx) * deg
+    let zp_deg = cph(gain_p) * deg
+    let zn_deg = cph(gain_n) * deg
+    let gx_phase = gx_deg[20]
+    let zp_phase = zp_deg[20]
+    let zn_phase = zn_deg[20]
+    set gx_phase = "$&gx_phase"
+    set zp_phase = "$&zp_phase"
+    set zn_phase = "$&zn_phase"
+
     * X port resistance with Y held, over Rx gives the Y to X voltage gain
     alter vx ac = 1
     ac dec 10 1e5 1e7
@@ -167,9 +187,7 @@ foreach tag 40 80 160
   end
 
   if $tag = 160
-    let offset_mv = $off_tran * 1e3
     let spare_mv = $spare_op * 1e3
-    set offset = "$&offset_mv"
     set spare160 = "$&spare_mv"
   end
 end
@@ -182,7 +200,9 @@ if $failed = 0
   echo "rx_ohm = $&rx_ohm"
   echo "rx40_ohm = $&rx40_ohm"
   echo "rx160_ohm = $&rx160_ohm"
-  echo "offset_mv = $offset"
+  echo "offset_mv = $offset_160"
+  echo "offset40_mv = $offset_40"
+  echo "offset80_mv = $offset_80"
   echo "spare_mv = $spare160"
   echo "beta_p = $beta_p"
   echo "beta_n = $beta_n"
@@ -192,6 +212,9 @@ if $failed = 0
   echo "rz_kohm = $rz"
   echo "cy_ff = $cy"
   echo "idd_ua = $idd"
+  echo "gx_phase_deg = $gx_phase"
+  echo "zp_phase_deg = $zp_phase"
+  echo "zn_phase_deg = $zn_phase"
 end
 .endc
 
