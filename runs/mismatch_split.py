@@ -1,0 +1,152 @@
+"""Split the low-pass offset and the f0 spread at tt by device.
+
+Each MOS of the core and the bias block has its threshold moved by one sigma
+of the kit's mismatch model (A_vt / sqrt(W L)), one device at a time, and the
+shift of lp against vcm and of f0 is recorded. Writes runs/mismatch_split.md.
+
+    python3 runs/mismatch_split.py
+"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+WORK = ROOT / "build" / "mismatch_split"
+
+# threshold mismatch per um, sw_mm_vth0 of the kit's global model parameters
+A_VT = {
+    "sky130_fd_pr__nfet_01v8_lvt": 5.456e-3,
+    "sky130_fd_pr__pfet_01v8_lvt": 1.089e-2,
+    "sky130_fd_pr__nfet_01v8": 3.356e-3,
+    "sky130_fd_pr__pfet_01v8": 5.856e-3,
+}
+
+# where each cell sits in the board's sasbiq instance
+PLACES = {
+    "xdut.xcore.xddcc": "sasbiq_ddcc",
+    "xdut.xcore.xcccii1": "sasbiq_cccii",
+    "xdut.xcore.xcccii2": "sasbiq_cccii",
+    "xdut.xbias": "sasbiq_bias",
+}
+
+DECK_HEAD = """sasbiq mismatch split
+.param ib1=80e-6 ib2=40e-6
+vdd vdd 0 {vdd}
+vsig src mid dc 0 ac 1
+.include "$ROOT/benches/fixture.spice"
+
+.control
+set num_threads=1
+"""
+
+STEP = """
+let base = {ref}
+set base = "$&base"
+let moved = base + {sigma}
+alter {ref} = $&moved
+op
+let offset = v(lp) - v(vcm)
+set offset = "$&offset"
+ac lin 81 {low} {high}
+let phase = cph(v(bp) / v(vin))
+let f0 = -1
+meas ac f0 when phase=0
+echo "split {name} $offset $&f0"
+alter {ref} = $base
+"""
+
+
+def devices():
+    found = []
+    for place, cell in PLACES.items():
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            parts = line.split(";")[0].split()
+            if not parts or not parts[0].upper().startswith("XM") or len(parts) < 6:
+                continue
+            model = parts[5]
+            if model not in A_VT:
+                raise SystemExit(f"mismatch_split: no A_vt for {model} in {cell}")
+            sizes = dict(item.split("=") for item in parts[6:] if "=" in item)
+            sigma = A_VT[model] / math.sqrt(float(sizes["w"]) * float(sizes["l"]))
+            name = f"{place}.{parts[0].lower()}"
+            found.append((name, f"@m.{name}.m{model}[delvto]", sigma))
+    return found
+
+
+def run(deck):
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "split.sp").write_text(deck)
+    (WORK / "split.toml").write_text(
+        'include = "signoff/sasbiq.toml"\n[[bench]]\nname = "split"\ndeck = "build/mismatch_split/split.sp"\n')
+    command = ["signoff", "sim", "build/mismatch_split/split.toml", "split", "--corner", "tt",
+               "--samples", "0", "--schematic", "--out", "build/mismatch_split/out"]
+    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = WORK / "out" / "spec" / "split" / "tt" / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"mismatch_split: {log} is missing")
+    return log.read_text(), " ".join(command)
+
+
+def parse(text, expected):
+    rows = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"split (\S+) (\S+) (\S+)", line.strip())
+        if match:
+            rows[match[1]] = (float(match[2]), float(match[3]))
+    missing = [name for name in expected if name not in rows]
+    if missing:
+        raise SystemExit(f"mismatch_split: no figure for {len(missing)} devices, first {missing[0]}")
+    return rows
+
+
+def main():
+    listed = devices()
+    nominal = ("nominal", "@m.xdut.xbias.xmr.msky130_fd_pr__nfet_01v8_lvt[delvto]", 0.0)
+    deck = DECK_HEAD + "".join(
+        STEP.format(name=name, ref=ref, sigma=sigma, low=5e6, high=15e6)
+        for name, ref, sigma in [nominal] + listed) + ".endc\n.end\n"
+    text, command = run(deck)
+    rows = parse(text, ["nominal"] + [name for name, _, _ in listed])
+
+    offset0, f00 = rows["nominal"]
+    if f00 <= 0:
+        raise SystemExit("mismatch_split: no nominal f0")
+    shifts = []
+    for name, _, sigma in listed:
+        offset, f0 = rows[name]
+        if f0 <= 0:
+            raise SystemExit(f"mismatch_split: no f0 with {name} moved")
+        shifts.append((name, sigma * 1e3, (offset - offset0) * 1e3, (f0 / f00 - 1) * 100))
+
+    lp_total = math.sqrt(sum(s[2] ** 2 for s in shifts))
+    f0_total = math.sqrt(sum(s[3] ** 2 for s in shifts))
+    lines = [
+        "# Mismatch split at tt",
+        "",
+        f"Written by `python3 runs/mismatch_split.py`, which ran `{command}` on the schematic. "
+        "Each MOS threshold was moved by one sigma of the kit's mismatch model, one device at a time, "
+        "and the table gives the shift of lp against vcm and of f0 at the default biases. "
+        "The sums are root-sum-square over all devices and assume independent, linear contributions. "
+        "Passive mismatch is left out: one res_high_po unit of R1 has a sigma of 0.34 % and one MIM unit 0.013 %.",
+        "",
+        f"Nominal: lp offset {offset0 * 1e3:.2f} mV, f0 {f00 / 1e6:.4f} MHz. "
+        f"Root-sum-square of the shifts: lp offset {lp_total:.2f} mV, f0 {f0_total:.3f} %.",
+        "",
+    ]
+    for title, index, unit in (("lp offset", 2, "mV"), ("f0", 3, "%")):
+        ranked = sorted(shifts, key=lambda s: -abs(s[index]))
+        total = sum(s[index] ** 2 for s in shifts)
+        lines += [f"## Largest contributors to the {title}", "",
+                  f"| device | sigma of Vth (mV) | shift ({unit}) | share of the variance |", "|---|---|---|---|"]
+        lines += [f"| {s[0]} | {s[1]:.2f} | {s[index]:+.3f} | {100 * s[index] ** 2 / total:.1f} % |"
+                  for s in ranked[:12]]
+        lines.append("")
+    (ROOT / "runs" / "mismatch_split.md").write_text("\n".join(lines))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
