@@ -5,22 +5,24 @@ sasbiq is an electronically tunable continuous-time biquad for SKY130. From one 
 The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum ("A Design of Electronically Tunable Voltage-mode Universal Filter with High Input Impedance", section II.C), rebuilt for one 1.8 V supply. A DDCC and two CCCIIs drive the grounded MIM capacitors C1 and C2 and the res_high_po resistors R1 and R2.
 
 ```
-              +------------------------------------------+
-  vin ------->| Y1                                       |
-  lp  --+---->| Y2      DDCC      X |----+----------------------> hp
-  qn  --|-+-->| Y3                  |    |
-        | |   |  Z-  Z+          xs |<---+       R1 (hp to vcm)
-        | |   +--+---+---------------+
-        | |     vcm  |
-        | |          +---------------+-------------------------> bp
-        | |          |               |       C1 (bp to vss)
-        | |    +-----v-----+   +-----v-----+
-        | |    | Y  CCCII1 |   | Y  CCCII2 |
-        | |    | X = vcm   |   | X = vcm   |
-        | |    | Z+ Z-=vcm |   | Z+=vdd Z- |
-        | |    +--+--------+   +--------+--+
-        +-|-------+ lp, C2 (lp to vss)  |
-          +-----------------------------+ qn, R2 (qn to vcm)
+                        +--------------------------------------+
+  vin ----------------->| Y1                                   |
+  lp  --+-------------->| Y2          DDCC          X |--+--------------+--> hp
+  qn  --|--+----------->| Y3                       xs |<-+ (joined in   |
+        |  |    bias -->| bias   Z- (vcm)   Z+ (bp)   |     sasbiq)     R1 to vcm
+        |  |            +-------------------------+---+
+        |  |                                      |
+        |  |                                      +--------+---------------> bp
+        |  |                                      |        |   C1 to vss
+        |  |                          +-----------v-+   +--v----------+
+        |  |              bias_c1 --->| Y  CCCII1   |   | Y  CCCII2   |<--- bias_c2
+        |  |                          | X = vcm     |   | X = vcm     |
+        |  |                          | Z- = vcm    |   | Z+ = vdd    |
+        |  |                          +--+----------+   +----------+--+
+        +--|-----------------------------+ lp, C2 to vss           |
+           +-------------------------------------------------------+ qn, R2 to vcm
+
+  ib1, ib2 --> sasbiq_bias --> bias_c1 (IB1), bias_c2 (IB2), bias_ddcc (fixed, (vdd - Vgs)/R)
 ```
 
 | output | transfer | at the default biases |
@@ -37,22 +39,26 @@ D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1). The CCCII X resistance Rx goes as
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vin | input | signal input, a gate only, biased at vdd/2 |
-| vcm | input | mid-rail reference, vdd/2 through a source resistance |
-| ib1 | input | bias current into the pin, 20 to 160 uA (default 80 uA), tunes f0 |
-| ib2 | input | bias current into the pin, 12.5 to 100 uA (default 40 uA), sets Q |
-| lp, bp, hp | output | low-pass, band-pass and high-pass outputs |
+| vcm | input | mid-rail reference, vdd/2 through a source resistance (50 Ohm on the test board) |
+| ib1 | input | bias current into the pin from a source at vdd, 20 to 160 uA (default 80 uA), tunes f0. The pin sits at least 0.3 V below vdd |
+| ib2 | input | bias current into the pin from a source at vdd, 12.5 to 100 uA (default 40 uA), sets Q. The pin sits at least 0.3 V below vdd |
+| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a next-stage load of up to 0.5 pF (hp 0.25 pF) |
+
+The core has one more port, xs, which sasbiq ties to hp.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| sasbiq | cells/sasbiq.spice | core and bias |
-| sasbiq_core | cells/sasbiq_core.spice | DDCC, two CCCIIs, R1, R2, C1, C2 |
-| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC with two NMOS input pairs |
-| sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice |
-| sasbiq_bias | cells/sasbiq_bias.spice | cascoded mirrors from ib1 and ib2 to each block |
+| sasbiq | cells/sasbiq.spice | core and bias, with xs joined to hp |
+| sasbiq_core | cells/sasbiq_core.spice | DDCC, two CCCIIs, R1, R2, C1, C2. Its port xs, the DDCC's feedback gate, lets the stability testbench break the loop inside the filter |
+| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC: two degenerated NMOS input pairs with split tails, a folded cascode, a class-AB X follower and cascoded Z+ and Z- mirrors |
+| sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice, its loop NMOS in isolated p-wells with the body on the source |
+| sasbiq_bias | cells/sasbiq_bias.spice | low-voltage cascode inputs for ib1 and ib2, 1:1 copies to each CCCII, and the DDCC's own bias from a resistor reference, which does not follow IB1 |
 
 Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS and an estimated wire capacitance on each net. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q.
+
+The DDCC's bias is the current of a res_high_po string with one NMOS diode across vdd, copied at 2:1 (about 20 uA at tt). It holds the DDCC's loop bandwidth and its pairs' range whatever IB1 is, so the DDCC stays at 10 f0 or more at IB1 = 20 uA. It needs no start-up circuit.
 
 ## Results
 
