@@ -14,9 +14,9 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii test signoff
+.PHONY: ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
 
-ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii:
+ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc:
 	$(call sim,$@)
 
 thd:
@@ -27,3 +27,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# once before the corners are closed, outside CI
+crossings:
+	$(PYTHON) runs/crossings.py -j 4
+
+mismatch_split:
+	$(PYTHON) runs/mismatch_split.py

@@ -1,0 +1,105 @@
+"""Run each block's shortest bench, and settle, at the crossing corners.
+
+The corners are those of runs/crossings.toml, which adds them to the sign-off
+configuration. Writes runs/crossings.md.
+
+    python3 runs/crossings.py [-j CORES]
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from sasbiq.results import holds, limit, rows as spec_rows  # noqa: E402
+
+CONFIG = "runs/crossings.toml"
+BENCHES = {
+    "ac": "whole filter at the default biases",
+    "cccii": "one CCCII at IB = 40, 80 and 160 uA",
+    "ddcc": "the DDCC with R1 and its loads",
+    "power": "supply power and bias pin headroom",
+    "settle": "power-up, burst and quiet at the four bias ends",
+}
+FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
+
+
+def corners():
+    return [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 runs/crossings.py", description=__doc__)
+    parser.add_argument("-j", dest="cores", default="2")
+    args = parser.parse_args()
+
+    os.chdir(ROOT)
+    names = corners()
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "--samples", "0",
+               "-j", args.cores, "--out", "build/crossings"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = FIGURE_LINE.fullmatch(line.strip())
+        if found and found[1] in BENCHES and found[2] in names:
+            for item in found[3].split(", "):
+                name, equals, value = item.partition("=")
+                if not equals:
+                    sys.exit(f"crossings: cannot read {item!r} in {line!r}")
+                figures.setdefault((found[1], name), {})[found[2]] = value
+
+    missing = [(bench, corner) for bench in BENCHES for corner in names
+               if not any(key[0] == bench and corner in values for key, values in figures.items())]
+    text = [
+        "# Crossing corners",
+        "",
+        f"Written by `python3 runs/crossings.py`, which ran `{' '.join(command)}` on the schematic "
+        f"(exit status {result.returncode}). The corners are those of runs/crossings.toml:",
+        "",
+        "| corner | process | vdd (V) | temp (C) | res and cap |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]:
+        text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
+                    f"{corner.get('res', 'typical')} |")
+    text += ["", "Benches: " + ", ".join(f"{bench} ({about})" for bench, about in BENCHES.items()) + ".", ""]
+    if missing:
+        text += ["Runs that printed no figures, so the bench failed there:", ""]
+        text += [f"- {bench} at {corner}" for bench, corner in missing]
+        text.append("")
+
+    values = {}
+    with open(ROOT / "build" / "crossings" / "spec" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    text += ["## Rows", "",
+             "Every row of the sign-off configuration whose bench ran, at these corners, from the run's values.csv. "
+             "f0_typical and power are bound to tt alone in the specification and are printed for reference only.",
+             "", "| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for spec in spec_rows(ROOT / "signoff" / "sasbiq.toml"):
+        if spec["name"] not in values:
+            continue
+        where = values[spec["name"]]
+        cells = [(f"{where[c]:.4g}" + ("" if holds(spec, where[c]) else ", *missed*")) if c in where else ""
+                 for c in names]
+        text.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells) + " |")
+
+    text += ["", "## Figures", "", "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for (bench, name), values in figures.items():
+        text.append(f"| {bench}.{name} | " + " | ".join(values.get(c, "") for c in names) + " |")
+    text.append("")
+    (ROOT / "runs" / "crossings.md").write_text("\n".join(text))
+    print("\n".join(text))
+    if missing:
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
