@@ -30,6 +30,11 @@ BENCHES = {
 FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
 
 
+def tree():
+    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+
+
 def corners():
     return [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
 
@@ -59,7 +64,7 @@ def main():
     text = [
         "# Crossing corners",
         "",
-        f"Written by `python3 runs/crossings.py`, which ran `{' '.join(command)}` on the schematic "
+        f"Written by `python3 runs/crossings.py`, which ran `{' '.join(command)}` on the schematic of the tree {tree()} "
         f"(exit status {result.returncode}). The corners are those of runs/crossings.toml:",
         "",
         "| corner | process | vdd (V) | temp (C) | res and cap |",

@@ -59,6 +59,11 @@ alter {ref} = $base
 """
 
 
+def tree():
+    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+
+
 def devices():
     found = []
     for place, cell in PLACES.items():
@@ -126,7 +131,7 @@ def main():
     lines = [
         "# Mismatch split at tt",
         "",
-        f"Written by `python3 runs/mismatch_split.py`, which ran `{command}` on the schematic. "
+        f"Written by `python3 runs/mismatch_split.py`, which ran `{command}` on the schematic of the tree {tree()}. "
         "Each MOS threshold was moved by one sigma of the kit's mismatch model, one device at a time, "
         "and the table gives the shift of lp against vcm and of f0 at the default biases. "
         "The sums are root-sum-square over all devices and assume independent, linear contributions. "
