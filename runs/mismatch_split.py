@@ -14,6 +14,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "runs"))
+from netlist import instances  # noqa: E402
+
 WORK = ROOT / "build" / "mismatch_split"
 
 # threshold mismatch per um, sw_mm_vth0 of the kit's global model parameters
@@ -22,14 +25,6 @@ A_VT = {
     "sky130_fd_pr__pfet_01v8_lvt": 1.089e-2,
     "sky130_fd_pr__nfet_01v8": 3.356e-3,
     "sky130_fd_pr__pfet_01v8": 5.856e-3,
-}
-
-# where each cell sits in the board's sasbiq instance
-PLACES = {
-    "xdut.xcore.xddcc": "sasbiq_ddcc",
-    "xdut.xcore.xcccii1": "sasbiq_cccii",
-    "xdut.xcore.xcccii2": "sasbiq_cccii",
-    "xdut.xbias": "sasbiq_bias",
 }
 
 DECK_HEAD = """sasbiq mismatch split
@@ -66,18 +61,13 @@ def tree():
 
 def devices():
     found = []
-    for place, cell in PLACES.items():
-        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
-            parts = line.split(";")[0].split()
-            if not parts or not parts[0].upper().startswith("XM") or len(parts) < 6:
-                continue
-            model = parts[5]
-            if model not in A_VT:
-                raise SystemExit(f"mismatch_split: no A_vt for {model} in {cell}")
-            sizes = dict(item.split("=") for item in parts[6:] if "=" in item)
-            sigma = A_VT[model] / math.sqrt(float(sizes["w"]) * float(sizes["l"]))
-            name = f"{place}.{parts[0].lower()}"
-            found.append((name, f"@m.{name}.m{model}[delvto]", sigma))
+    for instance in instances():
+        if not instance.is_mos:
+            continue
+        if instance.model not in A_VT:
+            raise SystemExit(f"mismatch_split: no A_vt for {instance.model} in {instance.place}")
+        sigma = A_VT[instance.model] / math.sqrt(instance.sizes["w"] * instance.sizes["l"])
+        found.append((instance.path, f"@m.{instance.path}.m{instance.model}[delvto]", sigma))
     return found
 
 

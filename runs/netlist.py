@@ -1,0 +1,80 @@
+"""Instances of the sasbiq cells, placed where the test board puts them."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# where each cell sits in the board's sasbiq instance
+PLACES = {
+    "xdut.xcore.xddcc": "sasbiq_ddcc",
+    "xdut.xcore.xcccii1": "sasbiq_cccii",
+    "xdut.xcore.xcccii2": "sasbiq_cccii",
+    "xdut.xbias": "sasbiq_bias",
+}
+PARENTS = {"xdut": "sasbiq", "xdut.xcore": "sasbiq_core"}
+
+# terminal count of each kit device the cells use
+TERMINALS = {"sky130_fd_pr__res_high_po": 3, "sky130_fd_pr__cap_mim_m3_1": 2}
+
+
+class Instance:
+    def __init__(self, place, name, nodes, model, sizes, top):
+        self.place = place
+        self.name = name
+        self.nodes = nodes
+        self.model = model
+        self.sizes = sizes
+        self.top = top
+
+    @property
+    def path(self):
+        return f"{self.place}.{self.name.lower()}"
+
+    @property
+    def is_mos(self):
+        return "fet" in self.model
+
+
+def lines(cell):
+    return [line.split(";")[0].split() for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()]
+
+
+def ports(cell):
+    for parts in lines(cell):
+        if parts[:2] == [".subckt", cell]:
+            return parts[2:]
+    raise SystemExit(f"netlist: no .subckt {cell} in cells/{cell}.spice")
+
+
+def top_net(place, net):
+    """The board's name for net of the cell placed at place, for nets that are ports."""
+    while place in PLACES or place in PARENTS:
+        cell = PLACES.get(place) or PARENTS[place]
+        if net not in ports(cell) or place == "xdut":
+            break
+        parent, _, name = place.rpartition(".")
+        connections = next((parts[1:] for parts in lines(PARENTS[parent]) if parts and parts[0].lower() == name),
+                           None)
+        if connections is None:
+            raise SystemExit(f"netlist: no instance {name} in {PARENTS[parent]}")
+        net = connections[ports(cell).index(net)]
+        place = parent
+    return net
+
+
+def instances():
+    found = []
+    for place, cell in PLACES.items():
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            parts = line.split(";")[0].split()
+            if not parts or not parts[0].upper().startswith("X"):
+                continue
+            words = [part for part in parts[1:] if "=" not in part]
+            model = words[-1]
+            count = 4 if "fet" in model else TERMINALS.get(model)
+            if count is None or len(words) != count + 1:
+                raise SystemExit(f"netlist: cannot read {parts[0]} in {cell}: {line.strip()}")
+            sizes = {key: float(value) for key, value in (part.split("=") for part in parts[1:] if "=" in part)}
+            top = [top_net(place, node) for node in words[:-1]]
+            found.append(Instance(place, parts[0], words[:-1], model, sizes, top))
+    return found
