@@ -133,13 +133,8 @@ foreach tag 40 80 160
   set rx_$tag = "$&rx"
   alter vy ac = 0
 
-  if $tag = 80
-    let beta_p = real(gain_p[10])
-    let beta_n = real(gain_n[10])
-    set beta_p = "$&beta_p"
-    set beta_n = "$&beta_n"
-
-    * phases at 10 MHz, the 21st point of the sweep
+  * phases and copy errors at 10 MHz, the 21st point of the sweep
+  if $tag < 160
     let f_probe = real(frequency[20])
     if abs(f_probe - 1e7) > 1
       echo "phase probe is not at 10 MHz"
@@ -147,15 +142,23 @@ foreach tag 40 80 160
     end
     let deg = 180 / 3.14159265358979
     let gx = i(vx) / v(y)
-    let gx_deg = cph(gx) * deg
-    let zp_deg = cph(gain_p) * deg
-    let zn_deg = cph(gain_n) * deg
-    let gx_phase = gx_deg[20]
-    let zp_phase = zp_deg[20]
-    let zn_phase = zn_deg[20]
-    set gx_phase = "$&gx_phase"
-    set zp_phase = "$&zp_phase"
-    set zn_phase = "$&zn_phase"
+    let gx_phase = cph(gx[20]) * deg
+    let zp_phase = cph(gain_p[20]) * deg
+    let zn_phase = cph(gain_n[20]) * deg
+    let zp_error = abs(1 - gain_p[20]) * 100
+    let zn_error = abs(1 - gain_n[20]) * 100
+    set gx_phase_$tag = "$&gx_phase"
+    set zp_phase_$tag = "$&zp_phase"
+    set zn_phase_$tag = "$&zn_phase"
+    set zp_error_$tag = "$&zp_error"
+    set zn_error_$tag = "$&zn_error"
+  end
+
+  if $tag = 80
+    let beta_p = real(gain_p[10])
+    let beta_n = real(gain_n[10])
+    set beta_p = "$&beta_p"
+    set beta_n = "$&beta_n"
 
     * X port resistance with Y held, over Rx gives the Y to X voltage gain
     alter vx ac = 1
@@ -212,9 +215,16 @@ if $failed = 0
   echo "rz_kohm = $rz"
   echo "cy_ff = $cy"
   echo "idd_ua = $idd"
-  echo "gx_phase_deg = $gx_phase"
-  echo "zp_phase_deg = $zp_phase"
-  echo "zn_phase_deg = $zn_phase"
+  echo "gx_phase_deg = $gx_phase_80"
+  echo "zp_phase_deg = $zp_phase_80"
+  echo "zn_phase_deg = $zn_phase_80"
+  echo "zp_error_pct = $zp_error_80"
+  echo "zn_error_pct = $zn_error_80"
+  echo "gx_phase40_deg = $gx_phase_40"
+  echo "zp_phase40_deg = $zp_phase_40"
+  echo "zn_phase40_deg = $zn_phase_40"
+  echo "zp_error40_pct = $zp_error_40"
+  echo "zn_error40_pct = $zn_error_40"
 end
 .endc
 

@@ -13,39 +13,39 @@ XR1B hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
 XR1C hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
 XR1D hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
 
-* R2, eight parallel 5.59 kOhm units from qn to vcm
-XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05    ; 698 Ohm in all, equal to Rx2 as the filter sees it at 40 uA
-XR2B qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
-XR2C qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
-XR2D qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
-XR2E qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
-XR2F qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
-XR2G qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
-XR2H qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.05
+* R2, eight parallel 5.72 kOhm units from qn to vcm
+XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61    ; 715 Ohm in all, equal to Rx2 as the filter sees it at 40 uA
+XR2B qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
+XR2C qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
+XR2D qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
+XR2E qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
+XR2F qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
+XR2G qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
+XR2H qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
 
 * C1, four MIM units on bp
-XC1A bp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5    ; unit shared with C2 so the ratio tracks, side centres f0 between the ss_cold and ff_cold values
-XC1B bp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC1C bp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC1D bp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
+XC1A bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8    ; unit shared with C2 so the ratio tracks, side centres f0 between the ss_hot and ff_cold values
+XC1B bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC1C bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC1D bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 
 * C2, sixteen MIM units on lp
-XC2A lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5    ; four times C1 for Q = 1 at the default biases
-XC2B lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2C lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2D lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2E lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2F lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2G lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2H lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2I lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2J lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2K lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2L lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2M lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2N lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2O lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
-XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
+XC2A lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8    ; four times C1 for Q = 1 at the default biases
+XC2B lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2C lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2D lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2E lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2F lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2G lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2H lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2I lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2J lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2K lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2L lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2M lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2N lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2O lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 
 * wire estimates
 Cw_vin vin vss 30f
