@@ -23,3 +23,9 @@ ff_hot   re-sized       574          0           333          0
 Column heads are IB1 / IB2 in uA. The re-sized cell removes every cycle at IB1 = 20 uA and IB2 = 40 uA but adds tt and ff_hot at the default IB1 and IB2 = 12.5 uA. During the cycle at tt, hp swings 0.37 V, the range of the first cut's DDCC pairs, at 4.5 MHz.
 
 The fix belongs with the DDCC rebuild (degenerated input pairs, and a settle bench at the ends of both bias ranges), which must be checked at IB2 = 12.5 uA with this CCCII. If the rebuilt DDCC still cycles there, a flatter Rx law in CCCII2 (X stage further into strong inversion) is the lever on the CCCII side, at the cost of drain room at ss_cold.
+
+Outcome
+-------
+
+With the rebuilt DDCC and the CCCII whose followers run at twice the current (CCCII phase lag and copy error at 10 MHz), the settle bench finds no limit cycle at any corner, bias end or ramp. The largest swing in the last microsecond is 0.0048 mV (ss_cold, IB1 = 160 uA, IB2 = 12.5 uA), and the largest Q at IB1 = 160 uA is 8.41 at ff_cold against 11.5 before (`signoff sim signoff/sasbiq.toml settle` and `qtune --at ib1=160e-6` at the five corners on commit 15db92d, schematic). The Rx law is still about IB^-0.7, so the flatter law remains open.
+
