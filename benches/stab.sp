@@ -5,9 +5,9 @@ vsig src mid dc 0 ac 0
 .include "$ROOT/cells/sasbiq_core.spice"
 .include "$ROOT/benches/board.spice"
 
-* The top level of cells/sasbiq.spice with hp and xs kept apart for the
+* The top level of cells/sasbiq.spice with x and xs kept apart for the
 * probe. Its instances and wire estimates must follow that file.
-xcore vdd 0 vin vcm lp bp hp xs bias_ddcc bias_c1 bias_c2 sasbiq_core
+xcore vdd 0 vin vcm lp bp hp x xs bias_ddcc bias_c1 bias_c2 sasbiq_core
 xbias vdd 0 ib1 ib2 bias_ddcc bias_c1 bias_c2 sasbiq_bias
 cw_ib1 ib1 0 50f
 cw_ib2 ib2 0 50f
@@ -15,9 +15,9 @@ cw_bias_ddcc bias_ddcc 0 40f
 cw_bias_c1 bias_c1 0 40f
 cw_bias_c2 bias_c2 0 40f
 
-* Tian probe, series voltage towards xs and current into hp
-vprobe xs hp dc 0 ac 0
-iprobe 0 hp dc 0 ac 0
+* Tian probe, series voltage towards xs and current into x
+vprobe xs x dc 0 ac 0
+iprobe 0 x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ foreach microamps 20 80 160
   ac dec 40 10k 20g
 
   * return ratio from the two probe runs
-  let tv = -{$voltage_plot}.v(hp) / {$voltage_plot}.v(xs)
+  let tv = -{$voltage_plot}.v(x) / {$voltage_plot}.v(xs)
   let ivp = {$current_plot}.vprobe#branch
   let ti = -(1 + ivp) / ivp
   let tloop = (tv * ti - 1) / (tv + ti + 2)

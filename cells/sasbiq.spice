@@ -1,7 +1,7 @@
 * sasbiq top level
 
 .subckt sasbiq vdd vss vin vcm ib1 ib2 lp bp hp
-XCORE vdd vss vin vcm lp bp hp hp bias_ddcc bias_c1 bias_c2 sasbiq_core
+XCORE vdd vss vin vcm lp bp hp x x bias_ddcc bias_c1 bias_c2 sasbiq_core
 XBIAS vdd vss ib1 ib2 bias_ddcc bias_c1 bias_c2 sasbiq_bias
 
 * wire estimates

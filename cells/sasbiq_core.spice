@@ -1,17 +1,24 @@
 * sasbiq filter core
 
-.subckt sasbiq_core vdd vss vin vcm lp bp hp xs bias_ddcc bias_c1 bias_c2
+.subckt sasbiq_core vdd vss vin vcm lp bp hp x xs bias_ddcc bias_c1 bias_c2
 
 * conveyors
-XDDCC vdd vss vin lp qn hp xs bp vcm bias_ddcc sasbiq_ddcc
+XDDCC vdd vss vin lp qn x xs bp vcm bias_ddcc sasbiq_ddcc
 XCCCII1 vdd vss bp vcm lp vcm bias_c1 sasbiq_cccii
 XCCCII2 vdd vss bp vcm vdd qn bias_c2 sasbiq_cccii
 
-* R1, four parallel 6.4 kOhm units from hp to vcm
-XR1A hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6    ; 1.6 kOhm in all at tt, long units for the corner spread
-XR1B hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
-XR1C hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
-XR1D hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=26.6
+* R1 from x to vcm, tapped for hp
+* The lag of the damping path through CCCII2 lifts the whole high-pass
+* response by about 1.3 dB above f0, as a gain error would. hp is taken at
+* Rb/(Ra + Rb) = 6/7 of x to cancel it, and Ra + Rb keeps the old R1.
+XR1A hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6    ; Rb, four 5.48 kOhm units, 1.37 kOhm
+XR1B hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6
+XR1C hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6
+XR1D hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6
+XR1E x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76    ; Ra, four 913 Ohm units, 228 Ohm, short to keep capacitance off x
+XR1F x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76
+XR1G x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76
+XR1H x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76
 
 * R2, eight parallel 5.72 kOhm units from qn to vcm
 XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61    ; 715 Ohm in all, equal to Rx2 as the filter sees it at 40 uA
@@ -49,7 +56,8 @@ XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 
 * wire estimates
 Cw_vin vin vss 30f
-Cw_hp hp vss 100f
+Cw_hp hp vss 60f
+Cw_x x vss 60f
 Cw_xs xs vss 20f
 Cw_bp bp vss 100f
 Cw_lp lp vss 150f
