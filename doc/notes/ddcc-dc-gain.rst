@@ -7,4 +7,6 @@ The cause is the stage output. The diamond follower puts it at the X level plus 
 
 This is not fixed. The filter figures take the Y-to-X gain as it is, and the model must carry it from the ddcc bench.
 
-Figures: the ddcc bench, `signoff sim signoff/sasbiq.toml ddcc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0`, and operating points of the DDCC at ff_hot in a scratch folder, on the schematic.
+The second-round DDCC, with twice the X-follower current, reads 0.961 at ff_hot and 0.972 to 0.991 at the other corners. Degenerating the NMOS mirror raised ff_hot to 0.974, but that sizing costs loop margin and is not kept (see the note on DDCC fold and mirror offset).
+
+Figures: the ddcc bench, `signoff sim signoff/sasbiq.toml ddcc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0` on each cell, and operating points of the DDCC at ff_hot in a scratch folder, on the schematic.

@@ -7,4 +7,6 @@ The tails are now 45 uA (I_T Rs of 0.28 V at tt), with the PMOS fold sources wid
 
 The margin is thin. In scratch runs of that one case, 45 uA tails with 10% more degeneration, and 50 uA tails, both still locked into the cycle. The settle row therefore rests on one sizing, and a wider range (larger I_T Rs at the same Gm) is the direction to take if it is lost again.
 
+It was lost at IB1 = 160 uA and IB2 = 12.5 uA at ff_cold and ff_hot in the settle bench on commit 85a1a1d, where Q reaches 11.5 and 12.7. The note on DDCC overload recovery gives the cause and the fix, which gives pair B more current than pair A rather than widening both.
+
 Figures: the settle bench, `signoff sim signoff/sasbiq.toml settle --corner ff_hot --samples 0`, before and after the change, and scratch transients of the 1 us ramp at ff_hot with the DDCC internals saved, on the schematic.
