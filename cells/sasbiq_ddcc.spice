@@ -83,10 +83,13 @@ XP2 ps2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=3 ad=4.06 as=4.06
 XPC2 pd2 pcz ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; as PC1
 
 * Z- copies
-XPZN pz3 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   ; back to full scale
-XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; as PC1
-XNZN nz3 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; back to full scale
-XNCZN zn ncz nz3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; as NC1
+* Z- is drawn at 4/3 of the X current. Both CCCIIs return their X current
+* through a Z- that lags, which leaves a residue into vcm in phase with hp, and
+* the extra third cancels it at f0.
+XPZN pz3 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9   ; 4/3 of P1, see above
+XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=53.33 l=1 nf=4 ad=7.733 as=11.6 pd=54.49 ps=81.74   ; 4/3 of PC1
+XNZN nz3 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; 4/3 of N1
+XNCZN zn ncz nz3 vss sky130_fd_pr__nfet_01v8_lvt w=26.67 l=1 nf=2 ad=3.867 as=7.733 pd=27.25 ps=54.49   ; 4/3 of NC1
 
 * wire estimates, with the own wells of the pairs, MN, MP, M3 and M4
 Cw_bias bias vss 20f
