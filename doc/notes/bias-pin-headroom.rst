@@ -16,3 +16,8 @@ At ss_cold the ib1 mirror runs near the edge of saturation. A DC sweep of the sa
 Not fixed here. The low-voltage cascode inputs of the revised bias block keep each pin at least 0.3 V below vdd (Architecture, Blocks and ports).
 
 Figures: `signoff sim signoff/sasbiq.toml power --corner tt` and `--corner ss_cold,ff_hot -j 2`, and the bandwidth bench at ss_cold before and after the mirrors, schematic.
+
+Outcome
+-------
+
+The bias block's inputs are now low-voltage cascodes whose cascode gate comes from the DDCC's resistor reference, with a small start-up diode per pin (note on the bias pin start-up). At IB1 = 160 uA and IB2 = 100 uA the pins sit 1016 and 1052 mV below vdd at ss_cold and 1150 and 1192 mV at tt, and the own rows ib1_headroom and ib2_headroom (at least 300 mV) hold at every corner (whole `signoff run signoff/sasbiq.toml` on commit c47b65d, schematic). f0 at ss_cold is back inside the window at 7.71 MHz.

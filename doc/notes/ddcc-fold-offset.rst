@@ -33,6 +33,6 @@ XMNL 10/0.5 with 2.7 kOhm, XMF at 204/1.5                        7.75 mV     47.
 the same with 19 fF across XRSB                                  not run     51.2 degrees at ff_cold, still a 0.89 Vpp cycle
 ===============================================================  ==========  ====================================================================
 
-The sizing of the fifth row cuts XMNL's share by 2.8 and XMF's by 1.6 (+/-2.38 and +/-3.03 mV, lp offset 9.64 mV in all) and raises the Y-to-X gain at ff_hot to 0.974, because the degenerated mirror has more output resistance. It loses the settle case at ff_cold and 160/12.5 uA with the CCCII of main, and HP at 5 f0 with behavioural CCCIIs exceeds the ideal biquad by 0.35 dB at ff_hot. With the CCCII from the working copy of the cccii branch the same cells settle at every corner (0.0037 mV at most), but the stability row falls to 45.9 degrees at ff_cold, so the loop needs more margin before this sizing can be used.
+The sizing of the fifth row cuts XMNL's share by 2.8 and XMF's by 1.6 (+/-2.38 and +/-3.03 mV, lp offset 9.64 mV in all) and raises the Y-to-X gain at ff_hot to 0.974, because the degenerated mirror has more output resistance. It loses the settle case at ff_cold and 160/12.5 uA with the earlier CCCII with its followers at 5/8 and 3/8 of IB, and HP at 5 f0 with behavioural CCCIIs exceeds the ideal biquad by 0.35 dB at ff_hot. With the later CCCII with its followers at twice the current (the committed one) the same cells settle at every corner (0.0037 mV at most), but the stability row falls to 45.9 degrees at ff_cold, so the loop needs more margin before this sizing can be used.
 
 Figures: `python3 runs/mismatch_split.py` on the first DDCC, the committed cell and the cells of the fifth row; the ddcc bench, a single-bias copy of the stab bench, the settle bench and the scratch core with behavioural CCCIIs through `signoff sim` on the variant cells, all on the schematic. Degrees are the DDCC loop's phase margin at IB1 = 80 uA.

@@ -28,11 +28,11 @@ Fix
 - The X followers run at 57 uA instead of 27 uA at tt (XM3 and XM4 at half width). The X lag at 10 MHz falls from 2.34 to 2.04 degrees and the Z+ lag from 1.62 to 1.27 degrees at tt, and the X limit rises. This costs 112 uA.
 - Pair B runs 1.2 times the tail current of pair A at the same density, with XRSB lengthened to 28.55 um so that the two Gm agree within 0.7 % over the corners (y1 to x against y3 to x at 10 MHz). Pair A then runs out of current first and pair B keeps control of x.
 - The sensing diodes P1, N1 and their copies are 1.5 times wider, and the cascode replicas drop 0.2 V instead of 0.12 V. The X current limit into 400 Ohm rises from +69/-108 uA to +130/-148 uA at ss_cold and from +147/-210 uA to +300/-350 uA at ff_cold (a scratch DC sweep of the ddcc bench).
-- XCC is 4.5 um and XRZ 9 kOhm. Rz = 12 kOhm gave a faster loop but a local maximum 16 to 17 dB under the band-pass peak at IB2 = 100 uA with the CCCII from the working copy of the cccii branch, which the qtune reading refuses.
+- XCC is 4.5 um and XRZ 9 kOhm. Rz = 12 kOhm gave a faster loop but a local maximum 16 to 17 dB under the band-pass peak at IB2 = 100 uA with the later CCCII with its followers at twice the current (the committed one), which the qtune reading refuses.
 
-With the committed cell and the CCCII of main, Q at 160/12.5 uA is 10.0 at ff_cold and 9.2 at ff_hot, and the settle bench reads at most 0.143 mV (ff_cold, fast ramp), 0.033 mV at ff_hot and 0.036 mV at ss_cold.
+With the committed cell and the earlier CCCII with its followers at 5/8 and 3/8 of IB, Q at 160/12.5 uA is 10.0 at ff_cold and 9.2 at ff_hot, and the settle bench reads at most 0.143 mV (ff_cold, fast ramp), 0.033 mV at ff_hot and 0.036 mV at ss_cold.
 
-Attempts on the way, each the settle bench or a burst transient at 160/12.5 uA with the CCCII of main:
+Attempts on the way, each the settle bench or a burst transient at 160/12.5 uA with the earlier CCCII with its followers at 5/8 and 3/8 of IB:
 
 ====================================================  ========  ========  ===============================
 change from the first DDCC                            ff_cold   ff_hot    note
@@ -47,6 +47,6 @@ X followers at 1.5 times, replica drops 0.12 V        0.89 Vpp  0.53 mV   Q 10.4
 committed cell                                        0.143 mV  0.033 mV
 ====================================================  ========  ========  ===============================
 
-The margin is thin. With the ff models at -40 C and 1.8 V, which is not a locked corner, the committed cell still locks into a 0.70 Vpp cycle with the CCCII of main. A wider X swing is hard to reach here. The sensing diodes leave the X stage about 0.2 V either side of vcm at 1.8 V, while pair A only saturates near 0.35 V (I_T Rs plus the spread of the gate-source voltages, estimated), so X clips first in any deep overload. What settles the filter is a lower Q at IB1 = 160 uA. With the CCCII from the working copy of the cccii branch the same DDCC sees Q = 7.6 there at ff_cold and the settle bench reads at most 0.004 mV at every corner. It also settles at ff -40 C and 1.8 V (0.0015 mV).
+The margin is thin. With the ff models at -40 C and 1.8 V, which is not a locked corner, the committed cell still locks into a 0.70 Vpp cycle with the earlier CCCII with its followers at 5/8 and 3/8 of IB. A wider X swing is hard to reach here. The sensing diodes leave the X stage about 0.2 V either side of vcm at 1.8 V, while pair A only saturates near 0.35 V (I_T Rs plus the spread of the gate-source voltages, estimated), so X clips first in any deep overload. What settles the filter is a lower Q at IB1 = 160 uA. With the later CCCII with its followers at twice the current (the committed one) the same DDCC sees Q = 7.6 there at ff_cold and the settle bench reads at most 0.004 mV at every corner. It also settles at ff -40 C and 1.8 V (0.0015 mV).
 
 Figures: `signoff sim signoff/sasbiq.toml settle stab qtune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0` and `qtune --at ib1=160e-6` on the committed cell and on the first DDCC, scratch transients and DC sweeps of variant cells through the same configuration, and the behavioural models in a scratch core, all on the schematic.

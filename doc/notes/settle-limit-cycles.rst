@@ -22,3 +22,8 @@ The DDCC loop probed inside the filter shows the same weakness at low IB1: its p
 Not fixed here. The fix is the DDCC's own bias and its degenerated input pairs (Architecture, Blocks and ports).
 
 Figures: `signoff sim signoff/sasbiq.toml settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0` and the same for stab and bandwidth, schematic, with the bias pins fed from the board's PMOS mirrors. The ff_hot values per run are from the records that run wrote, read with the same measurement.
+
+Outcome
+-------
+
+Three changes removed the cycles. The DDCC runs from a fixed 20 uA reference and its pairs are degenerated with split tails, which ended every cycle at IB1 = 20 uA. The re-sized CCCII then raised the largest Q, and IB1 = 160 uA, IB2 = 12.5 uA cycled at ff_cold and ff_hot (943 and 654 mV) until the DDCC's X followers got twice the current and the CCCII's followers too, which cut the lag that enhances Q there (notes on DDCC overload recovery and on CCCII phase lag and copy error). In the whole `signoff run signoff/sasbiq.toml` on commit c47b65d the settle row reads at most 0.0024 mV (ss_cold), and at the four crossing corners at most 0.012 mV (runs/crossings.md), all on the schematic.
