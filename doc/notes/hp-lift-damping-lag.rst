@@ -1,21 +1,13 @@
 High-pass lifted by the damping path's lag
-==========================================
-
-With every block as transistors, HP at 5 f0 stood 1.25 to 1.70 dB above 0 dB at the default biases, against the 1 dB of the passband row. Swapping blocks for behavioural ones in a scratch copy of the core showed where it came from: with an ideal DDCC and the real CCCIIs HP at 5 f0 read 1.06 dB at tt, with the real DDCC and ideal CCCIIs 0.43 dB, against 0.17 dB for an ideal biquad at Q = 1.
-
-The damping path is bp, CCCII2's Y-to-Z- path, qn and the DDCC's Y3 input. It lags about 6 to 9 degrees at 10 MHz. Writing qn = -g bp e^(-j phi) with g = R2/Rx2 and phi = omega tau, the lag term j g phi bp equals g tau/(C1 R1) times x, because bp is x integrated over C1 R1. So, as long as the lag grows in proportion to frequency, it acts exactly as an X gain of about 1/(1 - k) with k = g tau/(C1 R1), and it lifts the whole high-pass response above f0 by 20 log(1/(1 - k)), about 1.3 dB. f0 and Q move a little too, and the centring of C1 and C2 and the Q ratio already carry that.
-
-Attempts:
-
-=====================================================================  ====================================  =========================
-attempt                                                                HP at 5 f0 over the corners (dB)      run
-=====================================================================  ====================================  =========================
-first transistor cut of this round                                     1.36 to 1.70                          whole signoff run, 3f9330b's parent
-CCCII followers at twice the current, shorter mirror cascodes          1.25 to 1.55                          ac at five corners, 15db92d
-DDCC X followers at twice the current, pair B Gm matched               1.17 to 1.52 (with the earlier CCCII) ac at five corners, DDCC round two
-split DDCC Z- output feeding 0.3 of the X current into qn              0.11 to 0.37 (behavioural trial)      not kept, see below
-HP from a 1:6 tap of R1                                                0.01 to 0.44                          whole signoff run, c47b65d
-=====================================================================  ====================================  =========================
+=============================================================  ================================  ============================================
+attempt                                                        HP at 5 f0 over the corners (dB)  run
+=============================================================  ================================  ============================================
+first transistor cut of the rebuilt blocks                     1.36 to 1.70                      whole signoff run on 85a1a1d
+CCCII followers at twice the current, shorter mirror cascodes  1.25 to 1.55                      ac at five corners on 15db92d
+DDCC X followers at twice the current, pair B Gm matched       1.17 to 1.52                      ac at five corners, with the earlier CCCII
+split DDCC Z- output feeding 0.3 of the X current into qn      0.11 to 0.37                      behavioural trial at three corners, not kept
+HP from a 1:6 tap of R1                                        0.01 to 0.44                      whole signoff run on c47b65d
+=============================================================  ================================  ============================================
 
 The split Z- output cancels the lag term in qn, but a review of it found that the new path from the X current through qn back to Y3 is a second feedback loop around the DDCC that the stability probe at xs cannot see, so the locked stability row would read more margin while the real loop lost some. Worked through, the split is the same as scaling R1 by (1 + k) and taking HP at 1/(1 + k) of the X voltage, so we built that form instead: the DDCC's X drives R1 as Ra (x to hp, four short units, 228 Ohm) and Rb (hp to vcm, four units, 1.37 kOhm), and hp is taken at Rb/(Ra + Rb) = 6/7 of x. Ra + Rb keeps the old R1, so f0, Q, bp and lp do not move, and xs senses x, so there is still one loop and the stab bench breaks it between x and xs. Ra is short to keep its capacitance off x.
 
