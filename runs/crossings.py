@@ -19,6 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from sasbiq.results import holds, limit, rows as spec_rows  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "runs"))
+from common import tree  # noqa: E402
+
 CONFIG = "runs/crossings.toml"
 BENCHES = {
     "ac": "whole filter at the default biases",
@@ -28,11 +31,6 @@ BENCHES = {
     "settle": "power-up, burst and quiet at the four bias ends",
 }
 FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
-
-
-def tree():
-    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
 
 
 def corners():

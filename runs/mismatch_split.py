@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "runs"))
-from netlist import instances  # noqa: E402
+from common import instances, tree  # noqa: E402
 
 WORK = ROOT / "build" / "mismatch_split"
 
@@ -52,11 +52,6 @@ meas ac f0 when phase=0
 echo "split {name} $offset $&f0"
 alter {ref} = $base
 """
-
-
-def tree():
-    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
 
 
 def devices():

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "runs"))
-from netlist import instances  # noqa: E402
+from common import instances, tree  # noqa: E402
 
 WORK = ROOT / "build" / "supply_budget"
 CELLS = {"xdut.xcore.xddcc": "DDCC", "xdut.xcore.xcccii1": "CCCII1", "xdut.xcore.xcccii2": "CCCII2",
@@ -39,11 +39,6 @@ echo "budget operating $&i(vdd)"
 .endc
 .end
 """
-
-
-def tree():
-    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
 
 
 def branches():

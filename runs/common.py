@@ -1,8 +1,14 @@
-"""Instances of the sasbiq cells, placed where the test board puts them."""
+"""Shared by the run scripts: the tree's name and the cell instances as the test board places them."""
 
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+def tree():
+    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
 
 # where each cell sits in the board's sasbiq instance
 PLACES = {

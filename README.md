@@ -7,9 +7,9 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 ```
                         +--------------------------------------+
   vin ----------------->| Y1                                   |
-  lp  --+-------------->| Y2          DDCC          X |--+--------------+--> hp
-  qn  --|--+----------->| Y3                       xs |<-+ (joined in   |
-        |  |    bias -->| bias   Z- (vcm)   Z+ (bp)   |     sasbiq)     R1 to vcm
+  lp  --+-------------->| Y2          DDCC          X |--+-- x --[Ra]--+--[Rb]-- vcm
+  qn  --|--+----------->| Y3                       xs |<-+ (joined     |
+        |  |    bias -->| bias   Z- (vcm)   Z+ (bp)   |     in sasbiq) +----------> hp
         |  |            +-------------------------+---+
         |  |                                      |
         |  |                                      +--------+---------------> bp
@@ -27,11 +27,11 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 
 | output | transfer | at the default biases |
 |---|---|---|
-| hp | s^2 / D | unity above f0 |
+| hp | (6/7) s^2 / D | unity above f0 |
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1). The CCCII X resistance Rx goes as 1/sqrt(IB), so f0 goes as IB1^(1/4) and Q as IB1^(1/4)/IB2^(1/2).
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 7/6, so hp is taken at Rb/(Ra + Rb) = 6/7 of x. The CCCII X resistance Rx goes as about IB^-0.72 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.36 and Q spans about 0.4 to 4 over the IB2 range at IB1 = 80 uA.
 
 ## Pins
 
@@ -42,21 +42,21 @@ D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1). The CCCII X resistance Rx goes as
 | vcm | input | mid-rail reference, vdd/2 through a source resistance (50 Ohm on the test board) |
 | ib1 | input | bias current into the pin from a source at vdd, 20 to 160 uA (default 80 uA), tunes f0. The pin sits at least 0.3 V below vdd |
 | ib2 | input | bias current into the pin from a source at vdd, 12.5 to 100 uA (default 40 uA), sets Q. The pin sits at least 0.3 V below vdd |
-| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a next-stage load of up to 0.5 pF (hp 0.25 pF) |
+| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 196 Ohm (Ra parallel to Rb) |
 
-The core has one more port, xs, which sasbiq ties to hp.
+The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which sasbiq ties together.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| sasbiq | cells/sasbiq.spice | core and bias, with xs joined to hp |
-| sasbiq_core | cells/sasbiq_core.spice | DDCC, two CCCIIs, R1, R2, C1, C2. Its port xs, the DDCC's feedback gate, lets the stability testbench break the loop inside the filter |
-| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC: two degenerated NMOS input pairs with split tails, a folded cascode, a class-AB X follower and cascoded Z+ and Z- mirrors |
+| sasbiq | cells/sasbiq.spice | core and bias, with xs joined to x |
+| sasbiq_core | cells/sasbiq_core.spice | DDCC, two CCCIIs, R1 as Ra and Rb with hp at their junction, R2, C1, C2. Its ports x and xs let the stability testbench break the DDCC loop inside the filter |
+| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC: two degenerated NMOS input pairs with split tails, a folded cascode, a class-AB X follower and cascoded Z+ and Z- mirrors, Z- at 4/3 of the X current |
 | sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice, its loop NMOS in isolated p-wells with the body on the source |
 | sasbiq_bias | cells/sasbiq_bias.spice | low-voltage cascode inputs for ib1 and ib2, 1:1 copies to each CCCII, and the DDCC's own bias from a resistor reference, which does not follow IB1 |
 
-Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS and an estimated wire capacitance on each net. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q.
+Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS and an estimated wire capacitance on each net. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q. The CCCIIs' Z- outputs lag their X currents, which leaves a residue in phase with x, so the DDCC's Z- is drawn at 4/3 of its X current to cancel it.
 
 The DDCC's bias is the current of a res_high_po string with one NMOS diode across vdd, copied at 2:1 (about 20 uA at tt). It holds the DDCC's loop bandwidth and its pairs' range whatever IB1 is, so the DDCC stays at 10 f0 or more at IB1 = 20 uA. It needs no start-up circuit.
 
@@ -96,12 +96,12 @@ Rows that the run could not measure in full, with its reason; their cells above 
 
 ## Getting started
 
-On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice and signoff, the first command installs the Python packages into a virtual environment and prints f0, Q and the passband gains at the default biases, each held to its rows; like `signoff sim`, it exits with 1 while a row at that point is missed (return_balance and passband, at present). The second runs the tests of the measurement code.
+On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice and signoff, the first command installs the Python packages into a virtual environment and prints f0, Q and the passband gains at the default biases, each held to its rows; like `signoff sim`, it exits with 1 while a row at that point is missed. The second runs the tests of the measurement code.
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
     PATH=$PWD/.venv/bin:$PATH make test
 
-The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, offset, cccii) and `make signoff`, which runs the whole sign-off.
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off. Runs outside CI are `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
 
 ## Tools
 
@@ -121,4 +121,5 @@ CI (.ci/run) installs what is missing, builds a virtual environment from require
     sasbiq/       raw reading and measurement
     tests/        pytest, cases/ (own inputs), fixtures/ (outside data), faults/ (patches)
     signoff/      sasbiq.toml, the locked sasbiq.limits.toml, pending
-    doc/          design review and design notes
+    runs/         scripts for runs outside CI and the records they write, each naming its command and tree
+    doc/          design review, supply budget and design notes
