@@ -10,15 +10,15 @@ XCCCII2 vdd vss bp vcm vdd qn bias_c2 sasbiq_cccii
 * R1 from x to vcm, tapped for hp
 * The lag of the damping path through CCCII2 lifts the whole high-pass
 * response by about 1.3 dB above f0, as a gain error would. hp is taken at
-* Rb/(Ra + Rb) = 6/7 of x to cancel it, and Ra + Rb keeps the old R1.
-XR1A hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6    ; Rb, four 5.48 kOhm units, 1.37 kOhm
-XR1B hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6
-XR1C hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6
-XR1D hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=22.6
-XR1E x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76    ; Ra, four 913 Ohm units, 228 Ohm, short to keep capacitance off x
-XR1F x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76
-XR1G x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76
-XR1H x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.76
+* Rb/(Ra + Rb) = 7/8 of x to cancel it, and Ra + Rb keeps the old R1.
+XR1A hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.11    ; Rb, four 5.6 kOhm units, 1.4 kOhm
+XR1B hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.11
+XR1C hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.11
+XR1D hp vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.11
+XR1E x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27    ; Ra, four 800 Ohm units, 200 Ohm, short to keep capacitance off x
+XR1F x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+XR1G x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+XR1H x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 
 * R2, eight parallel 5.72 kOhm units from qn to vcm
 XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61    ; 715 Ohm in all, equal to Rx2 as the filter sees it at 40 uA

@@ -8,18 +8,20 @@ XMB1 nb bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 XMB2 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 1 uA/um, sets every NMOS source
 
 * cascode biases, each a replica over a resistor drop
-XMB3 pcas nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 10 uA
-XMB4 pcas pcas rpc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; replica of MPC1 at its density
-XRPC vdd rpc vss sky130_fd_pr__res_high_po w=1.41 l=129   ; 0.3 V, keeps MF1 and MF2 saturated
-XMB5 ncas bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA
-XMB6 ncas ncas rnc vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; replica of MNC1 at its density
-XRNC rnc vss vss sky130_fd_pr__res_high_po w=1.41 l=64   ; 0.15 V for MNL1 and MNL2
-XMB7 pcz nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 10 uA
-XMB8 pcz pcz rpz vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; L as the Z cascodes, denser than PC1
-XRPZ vdd rpz vss sky130_fd_pr__res_high_po w=1.41 l=85   ; 0.2 V, sets the X current limit
-XMB9 ncz bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA
-XMB10 ncz ncz rnz vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; L as the Z cascodes, denser than NC1
-XRNZ rnz vss vss sky130_fd_pr__res_high_po w=1.41 l=85   ; 0.2 V, as XRPZ
+* The replica branches run at 5 uA, half of the first sizing, at the same
+* densities, so every cascode gate stays where it was and 20 uA are saved.
+XMB3 pcas nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 5 uA
+XMB4 pcas pcas rpc vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; replica of MPC1 at its density
+XRPC vdd rpc vss sky130_fd_pr__res_high_po w=1.41 l=259.2   ; 0.3 V, keeps MF1 and MF2 saturated
+XMB5 ncas bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 5 uA
+XMB6 ncas ncas rnc vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; replica of MNC1 at its density
+XRNC rnc vss vss sky130_fd_pr__res_high_po w=1.41 l=129.2   ; 0.15 V for MNL1 and MNL2
+XMB7 pcz nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 5 uA
+XMB8 pcz pcz rpz vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; L as the Z cascodes, denser than PC1
+XRPZ vdd rpz vss sky130_fd_pr__res_high_po w=1.41 l=171.2   ; 0.2 V, sets the X current limit
+XMB9 ncz bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 5 uA
+XMB10 ncz ncz rnz vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; L as the Z cascodes, denser than NC1
+XRNZ rnz vss vss sky130_fd_pr__res_high_po w=1.41 l=171.2   ; 0.2 V, as XRPZ
 
 * input pairs, split tails and degeneration
 * Pair B runs 1.2 times the current of pair A, with XRSB longer to match the
