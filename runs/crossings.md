@@ -1,6 +1,6 @@
 # Crossing corners
 
-Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.toml ac cccii ddcc power settle --corner x_ss_cold,x_ff_hot_low_supply,x_ss_passives_low,x_ff_passives_high --samples 0 -j 4 --out build/crossings` on the schematic of the tree c47b65d (exit status 1). The corners are those of runs/crossings.toml:
+Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.toml ac cccii ddcc power settle --corner x_ss_cold,x_ff_hot_low_supply,x_ss_passives_low,x_ff_passives_high --samples 0 -j 3 --out build/crossings` on the schematic of the tree 1b73737-dirty (exit status 1). The corners are those of runs/crossings.toml:
 
 | corner | process | vdd (V) | temp (C) | res and cap |
 |---|---|---|---|---|
@@ -17,31 +17,31 @@ Every row of the sign-off configuration whose bench ran, at these corners, from 
 
 | row | limit | x_ss_cold | x_ff_hot_low_supply | x_ss_passives_low | x_ff_passives_high |
 |---|---|---|---|---|---|
-| f0_typical | 9 to 11 MHz | 9.202 | 10.87 | 11.21, *missed* | 7.917, *missed* |
-| passband | <= 1 dB | 0.3667 | 0.2217 | 0.3204 | 0.05998 |
-| f0 | 7 to 13 MHz | 9.202 | 10.87 | 11.21 | 7.917 |
-| power | <= 3.3 mW | 2.502 | 3.59, *missed* | 2.659 | 3.909, *missed* |
-| return_balance | <= -40 dB | -52.42 | -45.49 | -55.09 | -47.82 |
+| f0_typical | 9 to 11 MHz | 9.185 | 10.86 | 11.19, *missed* | 7.91, *missed* |
+| passband | <= 1 dB | 0.2082 | 0.06114 | 0.1656 | 0.1041 |
+| f0 | 7 to 13 MHz | 9.185 | 10.86 | 11.19 | 7.91 |
+| power | <= 3.3 mW | 2.466 | 3.557, *missed* | 2.617 | 3.877, *missed* |
+| return_balance | <= -40 dB | -52.3 | -45.55 | -54.94 | -47.78 |
 | cccii_headroom | >= 50 mV | 61.58 | 115.4 | 61.58 | 204.8 |
 | ib1_headroom | >= 300 mV | 1017 | 1096 | 1017 | 1279 |
 | ib2_headroom | >= 300 mV | 1053 | 1145 | 1053 | 1326 |
-| settle | <= 1 mV | 0.002998 | 0.0001111 | 0.01223 | 1.126e-05 |
+| settle | <= 1 mV | 0.003187 | 0.0001051 | 0.01263 | 1.143e-05 |
 
 ## Figures
 
 | figure | x_ss_cold | x_ff_hot_low_supply | x_ss_passives_low | x_ff_passives_high |
 |---|---|---|---|---|
-| ac.f0_mhz | 9.2017 | 10.866 | 11.213 | 7.9174 |
-| ac.q | 1.1585 | 1.054 | 1.2909 | 0.83066 |
-| ac.bp_peak_db | 1.8505 | 1.5509 | 3.4733 | -1.7068 |
-| ac.lp_db | -0.0098291 | -0.001197 | -0.0068742 | -0.020686 |
-| ac.hp_db | -0.3667 | -0.22172 | -0.32044 | -0.059982 |
-| ac.gain_err_db | 0.3667 | 0.22172 | 0.32044 | 0.059982 |
-| ac.vcm_db | -52.42 | -45.491 | -55.087 | -47.816 |
-| power.power | 0.0025019 | 0.0035898 | 0.0026594 | 0.0039094 |
+| ac.f0_mhz | 9.1848 | 10.855 | 11.189 | 7.9101 |
+| ac.q | 1.1596 | 1.0582 | 1.2926 | 0.83334 |
+| ac.bp_peak_db | 1.8517 | 1.5471 | 3.4771 | -1.7096 |
+| ac.lp_db | -0.010045 | -0.0053297 | -0.0071288 | -0.023259 |
+| ac.hp_db | -0.20821 | -0.061139 | -0.16557 | 0.10407 |
+| ac.gain_err_db | 0.20821 | 0.061139 | 0.16557 | 0.10407 |
+| ac.vcm_db | -52.297 | -45.546 | -54.945 | -47.781 |
+| power.power | 0.0024661 | 0.0035567 | 0.002617 | 0.0038772 |
 | power.pin1 | 1.0166 | 1.096 | 1.0169 | 1.2789 |
 | power.pin2 | 1.0525 | 1.1449 | 1.0527 | 1.3259 |
-| power.power_mw | 2.5019 | 3.5898 | 2.6594 | 3.9095 |
+| power.power_mw | 2.4661 | 3.5567 | 2.617 | 3.8772 |
 | power.ib1_headroom_mv | 1016.6 | 1096 | 1016.9 | 1278.9 |
 | power.ib2_headroom_mv | 1052.5 | 1144.9 | 1052.7 | 1325.9 |
 | cccii.rx_ohm | 456.61 | 436.21 | 456.61 | 420.63 |
@@ -69,24 +69,24 @@ Every row of the sign-off configuration whose bench ran, at these corners, from 
 | cccii.zn_phase40_deg | -4.292 | -5.1382 | -4.292 | -4.9856 |
 | cccii.zp_error40_pct | 4.5488 | 5.7407 | 4.5488 | 5.672 |
 | cccii.zn_error40_pct | 7.5333 | 9.5721 | 7.5333 | 9.6739 |
-| settle.settle_20_12p5_slow_mv | 1.7737e-05 | 1.6826e-05 | 2.3199e-05 | 1.9391e-06 |
-| settle.settle_20_12p5_fast_mv | 2.8732e-05 | 1.301e-05 | 1.4213e-05 | 2.3908e-06 |
-| settle.settle_20_100_slow_mv | 1.3167e-06 | 3.7322e-08 | 4.6489e-08 | 1.1263e-05 |
-| settle.settle_20_100_fast_mv | 1.561e-05 | 5.0921e-07 | 2.6284e-05 | 1.1262e-05 |
-| settle.settle_160_12p5_slow_mv | 0.0029981 | 0.00010341 | 0.012213 | 3.5093e-06 |
-| settle.settle_160_12p5_fast_mv | 0.0029902 | 0.00011114 | 0.012231 | 2.9021e-06 |
-| settle.settle_160_100_slow_mv | 2.2434e-08 | 2.8008e-08 | 6.6469e-09 | 4.2233e-08 |
-| settle.settle_160_100_fast_mv | 1.0078e-05 | 2.7476e-08 | 3.7719e-06 | 3.8472e-08 |
-| settle.settle_mv | 0.0029981 | 0.00011114 | 0.012231 | 1.1263e-05 |
-| ddcc.idd | -0.00055574 | -0.00090679 | -0.00064607 | -0.00084425 |
-| ddcc.vxend | 0.85207 | 0.84253 | 0.85196 | 0.93628 |
-| ddcc.vyend | 0.85498 | 0.85515 | 0.85498 | 0.94507 |
-| ddcc.y_to_x_gain | 0.97592 | 0.9312 | 0.96997 | 0.97328 |
-| ddcc.y_to_x_phase_deg | -2.2818 | -1.8402 | -1.8437 | -2.6457 |
-| ddcc.z_plus_gain | 1.0025 | 1.0285 | 1.0024 | 1.039 |
-| ddcc.z_plus_phase_deg | -1.0976 | -2.3317 | -1.0045 | -2.3455 |
-| ddcc.z_minus_gain | 1.3482 | 1.3979 | 1.3475 | 1.4198 |
-| ddcc.z_minus_phase_deg | -2.3824 | -3.6543 | -2.1584 | -3.8296 |
-| ddcc.x_offset_mv | -2.9132 | -12.621 | -3.0201 | -8.7967 |
-| ddcc.idd_ua | 555.74 | 906.79 | 646.07 | 844.25 |
-| ddcc.input_range_mv | 55.35 | 13.604 | 48.584 | 24.767 |
+| settle.settle_20_12p5_slow_mv | 3.237e-05 | 1.944e-05 | 0.00011532 | 2.0255e-06 |
+| settle.settle_20_12p5_fast_mv | 5.3721e-05 | 1.9499e-05 | 1.5514e-05 | 6.4181e-06 |
+| settle.settle_20_100_slow_mv | 1.2796e-06 | 2.838e-08 | 1.9024e-08 | 1.1432e-05 |
+| settle.settle_20_100_fast_mv | 0.00010627 | 3.8288e-07 | 9.1752e-05 | 1.1428e-05 |
+| settle.settle_160_12p5_slow_mv | 0.0030781 | 0.00010511 | 0.012628 | 4.8287e-06 |
+| settle.settle_160_12p5_fast_mv | 0.0031875 | 9.3434e-05 | 0.012584 | 2.7537e-06 |
+| settle.settle_160_100_slow_mv | 1.0104e-08 | 4.5281e-08 | 5.1582e-08 | 3.2539e-08 |
+| settle.settle_160_100_fast_mv | 4.01e-06 | 4.4214e-08 | 6.5203e-06 | 3.794e-08 |
+| settle.settle_mv | 0.0031875 | 0.00010511 | 0.012628 | 1.1432e-05 |
+| ddcc.idd | -0.00053461 | -0.00088827 | -0.00062101 | -0.0008278 |
+| ddcc.vxend | 0.8517 | 0.84351 | 0.85155 | 0.93689 |
+| ddcc.vyend | 0.85498 | 0.85514 | 0.85498 | 0.94507 |
+| ddcc.y_to_x_gain | 0.9735 | 0.93083 | 0.96697 | 0.97214 |
+| ddcc.y_to_x_phase_deg | -2.3145 | -1.9426 | -1.8679 | -2.7291 |
+| ddcc.z_plus_gain | 1.0029 | 1.0252 | 1.0027 | 1.0366 |
+| ddcc.z_plus_phase_deg | -1.1201 | -2.3964 | -1.0266 | -2.4132 |
+| ddcc.z_minus_gain | 1.3491 | 1.3986 | 1.3484 | 1.4201 |
+| ddcc.z_minus_phase_deg | -2.4098 | -3.6517 | -2.1849 | -3.8713 |
+| ddcc.x_offset_mv | -3.2787 | -11.63 | -3.4306 | -8.171 |
+| ddcc.idd_ua | 534.62 | 888.27 | 621.01 | 827.8 |
+| ddcc.input_range_mv | 56.143 | 13.195 | 49.37 | 23.57 |

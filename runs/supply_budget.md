@@ -1,17 +1,17 @@
 # Supply current by branch
 
-Written by `python3 runs/supply_budget.py tt ss_cold ff_hot`, which ran `signoff sim build/supply_budget/budget.toml budget --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 3 --out build/supply_budget/out` on the schematic of the tree c47b65d, at the default biases. Each branch is a device with a terminal on vdd, read at the operating point, which agreed with the supply current of a transient after power-up within 1 %. The bias pins' currents come from the board's mirrors at vdd and are counted too.
+Written by `python3 runs/supply_budget.py tt ss_cold ff_hot`, which ran `signoff sim build/supply_budget/budget.toml budget --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 3 --out build/supply_budget/out` on the schematic of the tree 1b73737-dirty, at the default biases. Each branch is a device with a terminal on vdd, read at the operating point, which agreed with the supply current of a transient after power-up within 1 %. The bias pins' currents come from the board's mirrors at vdd and are counted too.
 
 ## Blocks
 
 | block | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|---|---|---|
-| DDCC | 745.3 | 492.8 | 1078.1 |
+| DDCC | 725.2 | 474.5 | 1055.5 |
 | CCCII1 | 620.3 | 515.6 | 716.1 |
 | CCCII2 | 325.2 | 261.1 | 386.9 |
 | bias block | 10.0 | 8.1 | 12.4 |
 | bias pins (IB1 + IB2, from the board) | 120.0 | 119.8 | 120.2 |
-| supply, from the transient | 1820.8 | 1397.5 | 2313.6 |
+| supply, from the transient | 1800.8 | 1379.2 | 2291.0 |
 
 ## Branches
 
@@ -19,19 +19,19 @@ Written by `python3 runs/supply_budget.py tt ss_cold ff_hot`, which ran `signoff
 |---|---|---|---|
 | DDCC XMB0 | 18.8 | 14.8 | 23.8 |
 | DDCC XMB1 | 10.1 | 7.7 | 13.0 |
-| DDCC XRPC | 10.6 | 7.8 | 13.9 |
-| DDCC XMB5 | 9.8 | 7.5 | 12.7 |
-| DDCC XRPZ | 10.5 | 7.8 | 13.8 |
-| DDCC XMB9 | 9.7 | 7.4 | 12.5 |
-| DDCC XMF1 | 151.6 | 113.5 | 196.6 |
-| DDCC XMF2 | 150.7 | 113.0 | 194.8 |
+| DDCC XRPC | 5.4 | 3.7 | 7.3 |
+| DDCC XMB5 | 5.5 | 4.1 | 7.0 |
+| DDCC XRPZ | 5.3 | 3.7 | 7.2 |
+| DDCC XMB9 | 5.4 | 4.0 | 6.9 |
+| DDCC XMF1 | 151.1 | 111.8 | 196.9 |
+| DDCC XMF2 | 150.2 | 111.3 | 195.3 |
 | DDCC XMT | 53.1 | 38.6 | 70.1 |
 | DDCC XM4 | 59.8 | 42.6 | 79.2 |
-| DDCC XP1 | 58.9 | 30.5 | 87.2 |
-| DDCC XPZP | 60.0 | 30.6 | 101.2 |
-| DDCC XPZI | 30.3 | 15.3 | 51.9 |
-| DDCC XP2 | 29.9 | 15.1 | 50.7 |
-| DDCC XPZN | 81.5 | 40.7 | 156.9 |
+| DDCC XP1 | 59.0 | 30.5 | 87.2 |
+| DDCC XPZP | 60.0 | 30.6 | 101.3 |
+| DDCC XPZI | 30.3 | 15.3 | 52.0 |
+| DDCC XP2 | 29.9 | 15.1 | 50.8 |
+| DDCC XPZN | 81.4 | 40.7 | 157.5 |
 | CCCII1 XM1 | 80.2 | 80.0 | 80.3 |
 | CCCII1 XM2 | 57.2 | 52.0 | 61.0 |
 | CCCII1 XM3 | 22.6 | 21.5 | 23.5 |
