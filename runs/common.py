@@ -6,9 +6,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# what a run reads; the records in runs/ that the scripts write are left out
+INPUTS = ("cells", "benches", "signoff", "sasbiq", "runs/*.py", "runs/*.toml")
+
+
 def tree():
-    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
+    """The commit, marked dirty when a file that the runs read differs from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.strip()
+    return f"{commit}-dirty" if changed else commit
 
 # where each cell sits in the board's sasbiq instance
 PLACES = {
