@@ -65,33 +65,34 @@ The DDCC's bias is the current of a res_high_po string with one NMOS diode acros
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run`. Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. Rows not met are listed in signoff/pending with their reasons.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree fb9b0a6, 2026-12-24. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree e98f309, 2026-12-25. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
-| f0_typical | 9 to 11 MHz | 10.12 sch |  |  |  |  |  |
-| passband | <= 1 dB | 2.199 sch, *missed* | 1.545 sch, *missed* | 2.225 sch, *missed* | 1.727 sch, *missed* | 2.667 sch, *missed* |  |
-| f0 | 7 to 13 MHz | 10.12 sch | 7.018 sch | 8.393 sch | 10.51 sch | 12.97 sch |  |
-| f0_tuning | >= 1.5 |  |  |  |  |  |  |
-| q_tuning | >= 2.2 | 13.1 sch | 12.65 sch | 11.85 sch | 14.59 sch | 11.65 sch |  |
-| q_tuning_f0 | <= 5 % | 4.377 sch | 1.391 sch | 3.773 sch | 3.069 sch | 13.56 sch, *missed* |  |
-| thd | <= -40 dB | -63.06 sch | -51.68 sch | -58.26 sch | -59.98 sch | -27.46 sch, *missed* |  |
-| noise | <= 400 uV | 136.7 sch | 111.2 sch | 135.1 sch | 149.9 sch | 196.1 sch |  |
-| power | <= 3.3 mW | 2.974 sch |  |  |  |  |  |
-| stability | >= 45 deg | 57.11 sch | 64.48 sch | 62.21 sch | 49.01 sch | 53.82 sch |  |
+| f0_typical | 9 to 11 MHz | 9.543 sch |  |  |  |  |  |
+| passband | <= 1 dB | 0.01116 sch | 0.2764 sch | 0.03554 sch | 0.02882 sch | 0.205 sch |  |
+| f0 | 7 to 13 MHz | 9.543 sch | 7.698 sch | 7.878 sch | 11.67 sch | 11.47 sch |  |
+| f0_tuning | >= 1.5 | 2.328 sch | 2.428 sch | 2.232 sch | 2.465 sch | 2.236 sch |  |
+| q_tuning | >= 2.2 | 7.71 sch | 8.987 sch | 7.118 sch | 9.187 sch | 7.89 sch |  |
+| q_tuning_f0 | <= 5 % | 1.383 sch | 1.059 sch | 0.9657 sch | 1.663 sch | 2.418 sch |  |
+| thd | <= -40 dB | -62.05 sch | -58.53 sch | -59.27 sch | -64.43 sch | -64.14 sch |  |
+| noise | <= 400 uV | 229.8 sch | 188.3 sch | 217.7 sch | 240.3 sch | 293.1 sch |  |
+| power | <= 3.3 mW | 3.241 sch |  |  |  |  |  |
+| stability | >= 45 deg | 56.2 sch | 65.38 sch | 59.43 sch | 53.72 sch | 55.35 sch |  |
 | model_f0 | <= 5 % |  |  |  |  |  |  |
-| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | 2.66 / 49.45 sch, *missed* |
-| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.02399 sch, *missed* |
-| return_balance | <= -40 dB | -34.96 sch, *missed* | -36.64 sch, *missed* | -37.92 sch, *missed* | -30.73 sch, *missed* | -26.19 sch, *missed* |  |
-| cccii_headroom | >= 50 mV | 130.7 sch | 63.95 sch | 75.68 sch | 196.4 sch | 200.5 sch |  |
-| ddcc_bandwidth | >= 10 |  |  |  |  |  |  |
-| ddcc_bandwidth_default | >= 15 | 10.93 sch, *missed* | 12.92 sch, *missed* | 9.816 sch, *missed* | 14.46 sch, *missed* | 8.095 sch, *missed* |  |
+| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -49.23 / 53.55 sch, *missed* |
+| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.01997 sch |
+| return_balance | <= -40 dB | -49.75 sch | -50.91 sch | -53.23 sch | -45.34 sch | -43.57 sch |  |
+| cccii_headroom | >= 50 mV | 139.6 sch | 61.58 sch | 75.28 sch | 199 sch | 204.8 sch |  |
+| ddcc_bandwidth | >= 10 | 20.12 sch | 20.33 sch | 18.6 sch | 22.42 sch | 18.08 sch |  |
+| ddcc_bandwidth_default | >= 15 | 26.8 sch | 26.81 sch | 23.99 sch | 30.65 sch | 23.74 sch |  |
+| ib1_headroom | >= 300 mV | 1150 sch | 1016 sch | 1046 sch | 1243 sch | 1280 sch |  |
+| ib2_headroom | >= 300 mV | 1192 sch | 1052 sch | 1099 sch | 1277 sch | 1326 sch |  |
+| settle | <= 1 mV | 7.632e-05 sch | 0.00248 sch | 4.507e-05 sch | 0.0001594 sch | 3.726e-05 sch |  |
 
 Rows that the run could not measure in full, with its reason; their cells above are blank:
 
-- f0_tuning: 1 of 5 runs gave no value: at ff_hot, the post of bench tune exited with 1: measure tune: band-pass phase zero at 8.912e+06 Hz lies outside the -3 dB band
 - model_f0: there is no [[bench]] named model yet
-- ddcc_bandwidth: 1 of 5 runs gave no value: at ff_hot, the post of bench bandwidth exited with 1: measure bandwidth: band-pass phase zero at 8.912e+06 Hz lies outside the -3 dB band
 <!-- end of results -->
 
 ## Getting started
