@@ -1,9 +1,9 @@
 Design review
 =============
 
-The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
+The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). Before the corners were closed each block's shortest bench and the settle bench ran once at four crossing corners, and every row held there (runs/crossings.md). Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
 
-Unless a row says otherwise, each figure comes from the whole ``signoff run signoff/sasbiq.toml`` on commit c47b65d, simulated on the schematic netlists at the five locked corners. No layout is drawn yet, so no figure here comes from an extracted netlist. Rows not met are in signoff/pending.
+Unless a row says otherwise, each figure comes from the whole ``signoff run signoff/sasbiq.toml`` on commit e98f309, simulated on the schematic netlists at the five locked corners. No layout is drawn yet, so no figure here comes from an extracted netlist. Rows not met are in signoff/pending.
 
 Review of the plan
 ------------------
@@ -23,7 +23,7 @@ Review of the plan
      - serious
      - Balanced returns: DDCC Z- and CCCII1 Z- go to vcm, CCCII2 returns through R2 and its Z+ goes to vdd. The CCCIIs' Z- outputs lag, so the DDCC's Z- is drawn at 4/3 of its X current to cancel their residue (T3).
      - ac (vcm_db, own row return_balance), qtune (row q_tuning_f0)
-     - vcm_db -43.6 dB (ff_hot) to -53.1 dB (ss_hot) against -40: met. f0 shift over IB2 0.96 to 2.42 %: met. The first cut read -26.2 to -37.9 dB and 13.6 % at ff_hot.
+     - vcm_db -43.6 dB (ff_hot) to -53.2 dB (ss_hot) against -40: met. f0 shift over IB2 0.97 to 2.42 %: met. The first cut read -26.2 to -37.9 dB and 13.6 % at ff_hot.
    * - DR2
      - The DDCC's Z copies the current of every capacitance on X, which damps the band-pass integrator and lowers the Q ratio.
      - serious
@@ -35,7 +35,7 @@ Review of the plan
      - serious
      - C1 and C2 are scaled together from simulated corner values after each re-sizing, with 36.8 um MIM units. With the CCCII loop bodies on their sources the extremes are ss_cold and ff_cold.
      - ac at all five corners (rows f0, f0_typical)
-     - f0 9.55 MHz at tt, 7.71 (ss_cold) to 11.68 MHz (ff_cold) against 7 to 13 and the 7.35 to 12.4 MHz kept for layout and mismatch: met.
+     - f0 9.54 MHz at tt, 7.70 (ss_cold) to 11.67 MHz (ff_cold) against 7 to 13 and the 7.35 to 12.4 MHz kept for layout and mismatch: met.
    * - DR4
      - A mixed translinear loop's X-to-Y offset parks bp off mid-rail, and at ss_cold and IB = 160 uA the loop sink and the X follower fall out of saturation.
      - serious
@@ -47,31 +47,31 @@ Review of the plan
      - serious
      - The DDCC runs on its own bias, which does not follow IB1 (R1). Its loop is measured inside the filter (R2).
      - stab (row stability), bandwidth (own row ddcc_bandwidth), bandwidth_default (own row ddcc_bandwidth_default)
-     - Loop unity-gain frequency at least 18.1 f0 (ff_hot) over IB1 = 20 to 160 uA, at least 23.7 f0 (ss_hot) at 80 uA, phase margin 53.1 deg (ff_cold) to 64.1 deg: met. The first cut read 4.6 f0 at 20 uA.
+     - Loop unity-gain frequency at least 18.1 f0 (ff_hot) over IB1 = 20 to 160 uA, at least 23.7 f0 (ff_hot) at 80 uA, phase margin 53.7 deg (ff_cold) to 65.4 deg: met. The first cut read 4.6 f0 at 20 uA.
    * - DR6
      - The power budget left out the Z- mirrors of the balanced returns.
      - serious
      - Branch-by-branch budget (Supply budget), with the Z- mirrors.
      - power (row power)
-     - 3.28 mW at tt against 3.3 mW: met, with 22 uW to spare.
+     - 3.24 mW at tt against 3.3 mW: met, with 59 uW to spare.
    * - DR7
      - CCCII2 runs at half CCCII1's current density, so their X-to-Y offsets differ and the difference reaches lp.
      - stretch
      - The followers are sized so that the gm/I products of the two halves of the loop match, which keeps the offset nearly flat with IB: offset40_mv and offset80_mv differ by 4.4 to 7.5 mV over the corners.
      - offset (qn_offset_mv; stretch row lp_offset), runs/mismatch_split.md
-     - qn 5.9 (ss_cold) to 11.1 mV (ff_hot) from vcm at the default biases (offset bench at the five corners, commit c47b65d). lp offset mean minus and plus 3 sigma -48.4 and +52.6 mV over 30 samples at tt, so a sigma near 16.8 mV: missed, stretch. Mismatch, not the systematic offset, sets it (R4, Mismatch below).
+     - qn 5.9 (ss_cold) to 11.1 mV (ff_hot) from vcm at the default biases (offset bench at the five corners, commit e98f309). lp offset mean minus and plus 3 sigma -49.2 and +53.6 mV over 30 samples at tt, so a sigma near 17.1 mV: missed, stretch. Mismatch, not the systematic offset, sets it (R4, Mismatch below).
    * - DR8
      - R2 had been sized from the per-width resistor files, whose end term differs from that of the combined models that signoff simulates.
      - not rated in the review
-     - Resistors sized from a simulated res_high_po under the combined models: a head of 277 Ohm plus 230.3 Ohm per um at w = 1.41 um and tt. R1 is Ra (four units of 2.76 um) and Rb (four of 22.6 um), R2 eight units of 23.61 um (715 Ohm, Rx2 at 40 uA).
+     - Resistors sized from a simulated res_high_po under the combined models: a head of 277 Ohm plus 230.3 Ohm per um at w = 1.41 um and tt. R1 is Ra (four units of 2.27 um) and Rb (four of 23.11 um), R2 eight units of 23.61 um (715 Ohm, Rx2 at 40 uA).
      - ac (rows f0, f0_typical)
-     - f0 9.55 MHz at tt.
+     - f0 9.54 MHz at tt.
    * - Wire capacitance after layout
      - Once the core is drawn its cells lose their wire estimates, and a stab bench built on a bare DDCC copy would drop the wiring of hp and read a larger margin than the drawn circuit has.
      - serious once drawn
      - stab now probes the DDCC loop inside the whole core (R2), so the drawn core's own extraction sets the loop's load. The cccii bench keeps 0.2 pF on each of X, Z+ and Z- as bench elements.
      - stab (row stability), cccii
-     - Phase margin 53.1 deg worst on the schematic. The extracted core is not drawn yet (pending row layout).
+     - Phase margin 53.7 deg worst on the schematic. The extracted core is not drawn yet (pending row layout).
 
 Review of the first cut
 -----------------------
@@ -91,25 +91,25 @@ Review of the first cut
      - blocking
      - The DDCC takes 20 uA from a (vdd - Vgs)/R reference in sasbiq_bias, which needs no start-up circuit, and its pairs are degenerated for +/-0.2 V with split tails. A settle bench and own row were added. Later the X followers of the DDCC and of the CCCIIs got twice their current, because their lag at f0 enhanced Q at IB1 = 160 uA, IB2 = 12.5 uA until that case locked at ff_cold and ff_hot.
      - settle (own row settle), runs/crossings.md
-     - settle_mv at most 0.0024 mV (ss_cold) over four bias ends and two ramps at the five corners, and at most 0.012 mV at the four crossing corners: met. The first cut read 501 to 1520 mV at four corners.
+     - settle_mv at most 0.0025 mV (ss_cold) over four bias ends and two ramps at the five corners, and at most 0.013 mV at the four crossing corners: met. The first cut read 501 to 1520 mV at four corners.
    * - R2
      - The stab bench judged an isolated DDCC copy (76 deg at ff_hot, IB1 = 20 uA) while the loop in the filter had 38 deg.
      - blocking
      - sasbiq_core brings out x and xs, sasbiq joins them, and stab breaks the loop between them inside the whole filter at IB1 = 20, 80 and 160 uA. The margin and the unity-gain ratio are read at the highest unity crossing.
      - stab (row stability), bandwidth, bandwidth_default, tests/test_stab.py
-     - Phase margin 53.1 deg (ff_cold) to 64.1 deg at the highest crossing: met.
+     - Phase margin 53.7 deg (ff_cold) to 65.4 deg at the highest crossing: met.
    * - R3
      - The CCCII loop's NMOS saw different body bias, so rx_ohm ran from 414 to 637 Ohm over the corners and the loop current from 349 to 835 uA.
      - serious
      - The loop NMOS sit in isolated p-wells with the body on the source (the p-well junction to the deep n-well is estimated as a capacitor to vdd), and the loop was re-sized for Rx and power. C1 and C2 were re-centred after each re-sizing.
      - cccii bench, ac (row f0), power
-     - rx_ohm 421 to 457 Ohm at 80 uA over the five corners, cell current 437 to 645 uA besides IB. f0 7.71 to 11.68 MHz: met. The Rx law is about IB^-0.72, steeper than the plan's IB^-0.5, so Q spans about 0.4 to 4 at IB1 = 80 uA.
+     - rx_ohm 421 to 457 Ohm at 80 uA over the five corners, cell current 437 to 645 uA besides IB. f0 7.70 to 11.67 MHz: met. The Rx law is about IB^-0.72, steeper than the plan's IB^-0.5, so Q spans about 0.4 to 4 at IB1 = 80 uA.
    * - R4
      - qn sat 24 to 41 mV off vcm, and at ff_hot pair A's gm change with common mode made the low-pass THD -27.5 dB, a static distortion.
      - serious
      - Offsets of the two CCCIIs matched over IB (DR7), and degenerated pairs with split tails whose range covers lp's swing.
      - offset (qn_offset_mv), thd (row thd)
-     - qn 5.9 to 11.1 mV from vcm (10 mV was the aim, ff_hot is 1.1 mV over it). THD -58.6 (ss_cold) to -64.4 dB at 200 mVpp and 1 MHz: met.
+     - qn 5.9 to 11.1 mV from vcm (10 mV was the aim, ff_hot is 1.1 mV over it). THD -58.5 (ss_cold) to -64.4 dB at 200 mVpp and 1 MHz: met.
    * - R5
      - The stacked-diode inputs held ib1 at 1.60 V with vdd at 1.71 V at ss_cold and 160 uA, so a real source had 111 mV.
      - serious
@@ -119,15 +119,15 @@ Review of the first cut
    * - R6
      - The DDCC loop at 8 to 14.5 f0 and Z paths lagging 3 to 6 deg at f0 lifted HP at 5 f0 by 1.5 to 2.7 dB and grew a second band-pass hump at ff_hot.
      - serious
-     - The cccii bench prints the 10 MHz phases of Y to X, Z+ and Z- at 40 and 80 uA, and the ddcc bench the Y-to-X, Z+ and Z- phases, for the model. The band-pass reader refuses a second peak within 20 dB. The residual lag still lifted HP by about 1.3 dB, which the tap of R1 takes out (T2).
+     - The cccii bench prints the 10 MHz phases of Y to X, Z+ and Z- at 40 and 80 uA, and the ddcc bench the Y-to-X, Z+ and Z- phases, for the model. The band-pass reader refuses a second peak within 20 dB. The residual lag still lifted HP by about 1.2 dB, which the tap of R1 takes out (T2).
      - cccii and ddcc benches, tests/test_ac.py, ac (row passband)
-     - At 10 MHz and tt: CCCII Y to X -1.40 deg, Z+ -1.59, Z- -2.57 at 80 uA (-2.16, -2.50, -4.18 at 40 uA); DDCC Y to X -1.4 to -2.9 deg over the corners. HP at 5 f0 0.04 to 0.44 dB from 0 dB: met.
+     - At 10 MHz and tt: CCCII Y to X -1.40 deg, Z+ -1.59, Z- -2.57 at 80 uA (-2.16, -2.50, -4.18 at 40 uA); DDCC Y to X -1.4 to -2.9 deg over the corners. HP at 5 f0 -0.28 to +0.20 dB: met.
    * - R7
      - The offset statistic was misread, make thd FREQ=1e5 failed, and the bias block spent 0.32 mA on 1:1 copies.
      - minor
      - DR7 reads mean minus and plus three sigma. The thd transient is set in whole periods of FREQ. The copy of IB1 into the DDCC is gone and the supply is budgeted by branch.
      - thd, doc/supply_budget.rst
-     - `make thd FREQ=1e5` -79.3 dB and `make thd FREQ=5e6` -27.6 dB at tt (no row at 5 MHz, where the input pairs see more than their linear range). Bias block 10 uA plus the 120 uA of the pins.
+     - `make thd FREQ=1e5` -80.2 dB and `make thd FREQ=5e6` -27.6 dB at tt on commit 8f704bb (no row at 5 MHz, where the DDCC's pairs see more than their linear range). Bias block 10 uA plus the 120 uA of the pins.
 
 Review of the revised plan
 --------------------------
@@ -141,19 +141,19 @@ Review of the revised plan
      - figure of the run
    * - V1 f0 window with the loop bodies fixed
      - Taken as a rule: every re-sizing of the CCCII was followed by ac at all five corners and a re-centring of C1 and C2.
-     - f0 7.71 to 11.68 MHz, inside 7.35 to 12.4 MHz.
+     - f0 7.70 to 11.67 MHz, inside 7.35 to 12.4 MHz.
    * - V2 the in-filter probe reads the filter's Q at its first unity crossing
      - Taken: the loop reader takes the highest crossing, and a pytest case with three crossings checks it.
-     - Phase margin at the highest crossing 53.1 deg worst.
+     - Phase margin at the highest crossing 53.7 deg worst.
    * - V3 degeneration for +/-0.4 V does not fit at ss_cold
      - Taken: +/-0.2 V with split tails. A 200 mVpp burst at f0 above Q = 1 is an overload, and the settle row shows the return to rest.
-     - ddcc bench input range (1 % gain drop) 22.8 mV (ff_hot) to 82.8 mV. settle at most 0.0024 mV.
+     - ddcc bench input range (1 % gain drop) 22.4 mV (ff_hot) to 83.4 mV. settle at most 0.0025 mV.
    * - V4 bp cannot park within 50 mV of vcm
      - Taken: the Y stacks are checked with bp at its offset. With a further +/-0.2 V swing some Y-stack devices fall 21 to 39 mV into triode at ss_cold and ss_hot at 80 uA (operating points in a scratch deck), which no row shows; THD and settle are met there.
      - cccii_headroom 61.6 mV at ss_cold; bp parks 51 to 352 mV above vcm at 160 uA.
    * - V5 a constant-gm reference pushes power over 3.3 mW
      - Taken: the DDCC's bias is a fixed voltage across res_high_po, (vdd - Vgs)/R, copied at 2:1.
-     - power 3.28 mW at tt.
+     - power 3.24 mW at tt.
 
 Later changes
 -------------
@@ -175,26 +175,25 @@ Later changes
      - review by nodal algebra
      - Behavioural trial only: HP at 5 f0 0.11 to 0.37 dB at three corners.
    * - T2
-     - HP from a 1:6 tap of R1. Findings: a first Ra of 24 units would have put about 44 fF at x and 75 to 90 fF in all at the DDCC's output, enough to take the last degree of margin; the tap is exact only near the default IB2; one missing Ra unit in a layout fault would move nothing a row sees.
+     - HP from a tap of R1. Findings: a first Ra of 24 units would have put about 44 fF at x and 75 to 90 fF in all at the DDCC's output, enough to take the last degree of margin; the tap is exact only near the default IB2; one missing Ra unit in a layout fault would move nothing a row sees.
      - serious
-     - Ra drawn as four 2.76 um units. HP at the IB2 ends recorded for the datasheet. The planted layout fault must remove an Rb unit.
+     - Ra drawn as four short units. HP at the IB2 ends recorded for the datasheet. The planted layout fault must remove an Rb unit. The tap was moved from 6/7 to 7/8 after T3 (note on the high-pass lift).
      - ac (row passband), stab (row stability)
-     - HP at 5 f0 0.04 to 0.44 dB from 0 dB and stability 53.1 deg worst: met. At IB2 = 12.5 uA HP at 5 f0 reads -0.61 to -0.79 dB, at 100 uA -0.51 to +0.79 dB (ac at the five corners with --at ib2).
+     - HP at 5 f0 -0.28 to +0.20 dB and stability 53.7 deg worst: met. At IB2 = 12.5 uA HP at 5 f0 reads -0.44 to -0.63 dB, at 100 uA -0.35 to +0.95 dB (ac at the five corners with --at ib2).
    * - T3
-     - DDCC Z- at 4/3 of the X current against the CCCIIs' return residue.
-     - see below
-     - Reviewed after it was built; its findings are listed under T3 below.
-     - ac (own row return_balance), power (row power)
-     - vcm_db -43.6 to -53.1 dB, power 3.28 mW.
+     - DDCC Z- at 4/3 of the X current against the CCCIIs' return residue. Findings: it took the vcm pin's share out of the HP lift, so the 6/7 tap then pulled HP to -0.44 dB; the ratio is not centred between the corners (the residue asks 0.43 to 0.55) and ff_hot would fail -40 dB if the CCCII lag there grew by about a quarter; it spent most of the power margin on an own row; above about 100 MHz the pin swings 1 to 2 dB more than before.
+     - minor
+     - Tap moved to 7/8. The DDCC's cascode replicas halved to 5 uA, which pays for the extra third. The ratio stays at 4/3, because a centred ratio would take the power margin, and the extracted core must be checked at ff_hot. The high-frequency swing goes into the datasheet.
+     - ac (own row return_balance, row passband), power (row power)
+     - vcm_db -43.6 to -53.2 dB, HP at 5 f0 -0.28 to +0.20 dB, power 3.24 mW: met. At IB2 = 12.5 uA vcm_db reads -34.6 to -42.7 dB, where no row looks.
 
-T3_PLACEHOLDER
 
 Mismatch
 --------
 
-The stretch rows were split by device with `python3 runs/mismatch_split.py` (runs/mismatch_split.md, commit c47b65d), which moves each threshold by one sigma of the kit's model, one device at a time. Its root-sum-square gives 15.1 mV of lp offset and 2.48 % of f0, against a sigma near 16.8 mV and 1.99 % from the 30-sample run.
+The stretch rows were split by device with `python3 runs/mismatch_split.py` (runs/mismatch_split.md, commit 8aae4cd), which moves each threshold by one sigma of the kit's model, one device at a time. Its root-sum-square gives 15.4 mV of lp offset and 2.47 % of f0, against a sigma near 17.1 mV and 2.0 % (0.01997) from the 30-sample run, so the f0 row's pass is narrow.
 
-- lp offset: the DDCC's folded-stage loads XMNL1/2 (6.8 mV each) and XMF1/2 (4.9 and 4.7 mV), then its Z+ sensing pair XN1 and XNZP (3.8 and 3.6 mV). The degenerated pairs have little gm, so these devices referred to the input dominate. Six recorded attempts on the folded stage cost settle or HP flatness (DDCC fold and mirror offset), so the stretch row stays missed.
+- lp offset: the DDCC's folded-stage loads XMNL1/2 (7.1 mV each) and XMF1/2 (4.9 and 4.7 mV), then its Z+ sensing pair XN1 and XNZP (3.8 and 3.6 mV). The degenerated pairs have little gm, so these devices referred to the input dominate. Six recorded attempts on the folded stage cost settle or HP flatness (DDCC fold and mirror offset), so the stretch row stays missed.
 - f0: CCCII1's follower XM10 (1.5 %), then CCCII1's bottom mirror XM20 and XM22 (0.83 and 0.77 %). The cheap fix was taken: XM10 at twice its area cut its share from 2.16 to 1.5 %.
 
 Findings not taken
@@ -212,4 +211,4 @@ Findings not taken
      - f0 at the corners as in DR3.
    * - res_high_po is noiseless in ngspice.
      - True of the per-width behavioural subcircuit only; the combined models use a plain resistor, which has thermal noise. The noise bench prints R1's share of the output noise.
-     - r1_share_pct 0.74 % (ff_hot) to 0.82 % (ss_cold), from the noise bench at the five corners on commit c47b65d; output noise 187 to 292 uV against 400 uV: met.
+     - r1_share_pct 0.73 % (ff_hot) to 0.81 % (ss_cold); output noise 188 to 293 uV against 400 uV: met.

@@ -6,7 +6,7 @@ first transistor cut of the rebuilt blocks                     1.36 to 1.70     
 CCCII followers at twice the current, shorter mirror cascodes  1.25 to 1.55                      ac at five corners on 15db92d
 DDCC X followers at twice the current, pair B Gm matched       1.17 to 1.52                      ac at five corners, with the earlier CCCII
 split DDCC Z- output feeding 0.3 of the X current into qn      0.11 to 0.37                      behavioural trial at three corners, not kept
-HP from a 1:6 tap of R1                                        0.01 to 0.26                      ac at five corners on 0d5388e           
+HP from a 1:6 tap of R1                                        0.01 to 0.26                      ac at five corners on 0d5388e
 the same with the DDCC's Z- at 4/3                             -0.44 to +0.04                    whole signoff run on c47b65d
 the tap at 1:7                                                 -0.28 to +0.20                    whole signoff run on e98f309
 =============================================================  ================================  ============================================
