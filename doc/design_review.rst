@@ -91,7 +91,7 @@ Review of the first cut
      - blocking
      - The DDCC takes 20 uA from a (vdd - Vgs)/R reference in sasbiq_bias, which needs no start-up circuit, and its pairs are degenerated for +/-0.2 V with split tails. A settle bench and own row were added. Later the X followers of the DDCC and of the CCCIIs got twice their current, because their lag at f0 enhanced Q at IB1 = 160 uA, IB2 = 12.5 uA until that case locked at ff_cold and ff_hot.
      - settle (own row settle), runs/crossings.md
-     - settle_mv at most 0.0025 mV (ss_cold) over four bias ends and two ramps at the five corners, and at most 0.013 mV at the four crossing corners: met. The first cut read 501 to 1520 mV at four corners.
+     - settle_mv at most 0.0025 mV (ss_cold) over four bias ends and two ramps at the five corners, and at most 0.013 mV at the four crossing corners: met. A scratch copy of the bench at IB1 = 80 uA with IB2 = 12.5, 40 and 100 uA settles to under 0.001 mV at every corner, so the AC figures quoted at those biases are of a settled filter. The first cut read 501 to 1520 mV at four corners.
    * - R2
      - The stab bench judged an isolated DDCC copy (76 deg at ff_hot, IB1 = 20 uA) while the loop in the filter had 38 deg.
      - blocking
