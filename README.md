@@ -65,7 +65,7 @@ The DDCC's bias is the current of a res_high_po string with one NMOS diode acros
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run`. Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. Rows not met are listed in signoff/pending with their reasons.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree e98f309, 2026-12-25. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree 6def4e6, 2026-12-25. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
