@@ -1,5 +1,6 @@
 """Shared by the run scripts: the tree's name and the cell instances as the test board places them."""
 
+import functools
 import subprocess
 from pathlib import Path
 
@@ -17,6 +18,29 @@ def tree():
     changed = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True,
                              text=True, check=True).stdout.strip()
     return f"{commit}-dirty" if changed else commit
+
+
+def simulate(name, deck, corners, cores=None):
+    """Run deck as bench name on top of the sign-off configuration, on the schematic.
+
+    Returns the command line and the text of each corner's ngspice log.
+    """
+    work = f"build/{name}"
+    (ROOT / work).mkdir(parents=True, exist_ok=True)
+    (ROOT / work / f"{name}.sp").write_text(deck)
+    (ROOT / work / f"{name}.toml").write_text(
+        f'include = "signoff/sasbiq.toml"\n[[bench]]\nname = "{name}"\ndeck = "{work}/{name}.sp"\n')
+    command = ["signoff", "sim", f"{work}/{name}.toml", name, "--corner", ",".join(corners), "--samples", "0",
+               "--schematic", *(["-j", str(cores)] if cores else []), "--out", f"{work}/out"]
+    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs = {}
+    for corner in corners:
+        log = ROOT / work / "out" / "spec" / name / corner / "run.log"
+        if not log.is_file():
+            raise SystemExit(f"{name}: {log.relative_to(ROOT)} is missing")
+        logs[corner] = log.read_text()
+    return " ".join(command), logs
+
 
 # where each cell sits in the board's sasbiq instance
 PLACES = {
@@ -49,6 +73,7 @@ class Instance:
         return "fet" in self.model
 
 
+@functools.cache
 def lines(cell):
     return [line.split(";")[0].split() for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()]
 
@@ -79,15 +104,14 @@ def top_net(place, net):
 def instances():
     found = []
     for place, cell in PLACES.items():
-        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
-            parts = line.split(";")[0].split()
+        for parts in lines(cell):
             if not parts or not parts[0].upper().startswith("X"):
                 continue
             words = [part for part in parts[1:] if "=" not in part]
             model = words[-1]
             count = 4 if "fet" in model else TERMINALS.get(model)
             if count is None or len(words) != count + 1:
-                raise SystemExit(f"netlist: cannot read {parts[0]} in {cell}: {line.strip()}")
+                raise SystemExit(f"netlist: cannot read {parts[0]} in {cell}: {' '.join(parts)}")
             sizes = {key: float(value) for key, value in (part.split("=") for part in parts[1:] if "=" in part)}
             top = [top_net(place, node) for node in words[:-1]]
             found.append(Instance(place, parts[0], words[:-1], model, sizes, top))

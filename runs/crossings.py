@@ -33,17 +33,14 @@ BENCHES = {
 FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
 
 
-def corners():
-    return [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
-
-
 def main():
     parser = argparse.ArgumentParser(prog="python3 runs/crossings.py", description=__doc__)
     parser.add_argument("-j", dest="cores", default="2")
     args = parser.parse_args()
 
     os.chdir(ROOT)
-    names = corners()
+    corners = tomllib.loads((ROOT / CONFIG).read_text())["corner"]
+    names = [corner["name"] for corner in corners]
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "--samples", "0",
                "-j", args.cores, "--out", "build/crossings"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -68,7 +65,7 @@ def main():
         "| corner | process | vdd (V) | temp (C) | res and cap |",
         "|---|---|---|---|---|",
     ]
-    for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]:
+    for corner in corners:
         text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
                     f"{corner.get('res', 'typical')} |")
     text += ["", "Benches: " + ", ".join(f"{bench} ({about})" for bench, about in BENCHES.items()) + ".", ""]
@@ -77,18 +74,18 @@ def main():
         text += [f"- {bench} at {corner}" for bench, corner in missing]
         text.append("")
 
-    values = {}
+    row_values = {}
     with open(ROOT / "build" / "crossings" / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
-            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            row_values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
     text += ["## Rows", "",
              "Every row of the sign-off configuration whose bench ran, at these corners, from the run's values.csv. "
              "f0_typical and power are bound to tt alone in the specification and are printed for reference only.",
              "", "| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for spec in spec_rows(ROOT / "signoff" / "sasbiq.toml"):
-        if spec["name"] not in values:
+        if spec["name"] not in row_values:
             continue
-        where = values[spec["name"]]
+        where = row_values[spec["name"]]
         cells = [(f"{where[c]:.4g}" + ("" if holds(spec, where[c]) else ", *missed*")) if c in where else ""
                  for c in names]
         text.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells) + " |")

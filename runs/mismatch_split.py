@@ -9,15 +9,12 @@ shift of lp against vcm and of f0 is recorded. Writes runs/mismatch_split.md.
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "runs"))
-from common import instances, tree  # noqa: E402
-
-WORK = ROOT / "build" / "mismatch_split"
+from common import instances, simulate, tree  # noqa: E402
 
 # threshold mismatch per um, sw_mm_vth0 of the kit's global model parameters
 A_VT = {
@@ -66,20 +63,6 @@ def devices():
     return found
 
 
-def run(deck):
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "split.sp").write_text(deck)
-    (WORK / "split.toml").write_text(
-        'include = "signoff/sasbiq.toml"\n[[bench]]\nname = "split"\ndeck = "build/mismatch_split/split.sp"\n')
-    command = ["signoff", "sim", "build/mismatch_split/split.toml", "split", "--corner", "tt",
-               "--samples", "0", "--schematic", "--out", "build/mismatch_split/out"]
-    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = WORK / "out" / "spec" / "split" / "tt" / "run.log"
-    if not log.is_file():
-        raise SystemExit(f"mismatch_split: {log} is missing")
-    return log.read_text(), " ".join(command)
-
-
 def parse(text, expected):
     rows = {}
     for line in text.splitlines():
@@ -98,7 +81,8 @@ def main():
     deck = DECK_HEAD + "".join(
         STEP.format(name=name, ref=ref, sigma=sigma, low=5e6, high=15e6)
         for name, ref, sigma in [nominal] + listed) + ".endc\n.end\n"
-    text, command = run(deck)
+    command, logs = simulate("mismatch_split", deck, ["tt"])
+    text = logs["tt"]
     rows = parse(text, ["nominal"] + [name for name, _, _ in listed])
 
     offset0, f00 = rows["nominal"]

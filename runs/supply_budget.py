@@ -9,15 +9,13 @@ to runs/supply_budget.md.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "runs"))
-from common import instances, tree  # noqa: E402
+from common import instances, simulate, tree  # noqa: E402
 
-WORK = ROOT / "build" / "supply_budget"
 CELLS = {"xdut.xcore.xddcc": "DDCC", "xdut.xcore.xcccii1": "CCCII1", "xdut.xcore.xcccii2": "CCCII2",
          "xdut.xbias": "bias block"}
 PINS = ("xout1", "xout2")
@@ -65,21 +63,12 @@ def main():
     listed = branches()
     probes = "\n".join(f'echo "budget {instance.path} $&{probe}"' for instance, probe, _ in listed)
     probes += "".join(f'\necho "budget {pin} $&@m.{pin}.msky130_fd_pr__pfet_01v8[id]"' for pin in PINS)
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "budget.sp").write_text(DECK.format(probes=probes))
-    (WORK / "budget.toml").write_text(
-        'include = "signoff/sasbiq.toml"\n[[bench]]\nname = "budget"\ndeck = "build/supply_budget/budget.sp"\n')
-    command = ["signoff", "sim", "build/supply_budget/budget.toml", "budget", "--corner", ",".join(corners),
-               "--samples", "0", "--schematic", "-j", str(len(corners)), "--out", "build/supply_budget/out"]
-    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    command, logs = simulate("supply_budget", DECK.format(probes=probes), corners, cores=len(corners))
 
     currents = {}
     for corner in corners:
-        log = WORK / "out" / "spec" / "budget" / corner / "run.log"
-        if not log.is_file():
-            raise SystemExit(f"supply_budget: {log} is missing")
         values = {}
-        for line in log.read_text().splitlines():
+        for line in logs[corner].splitlines():
             match = re.fullmatch(r"budget (\S+) (\S+)", line.strip())
             if match:
                 values[match[1]] = float(match[2])
@@ -100,7 +89,7 @@ def main():
     head = [
         "# Supply current by branch",
         "",
-        f"Written by `python3 runs/supply_budget.py {' '.join(corners)}`, which ran `{' '.join(command)}` "
+        f"Written by `python3 runs/supply_budget.py {' '.join(corners)}`, which ran `{command}` "
         f"on the schematic of the tree {tree()}, at the default biases. Each branch is a device with a terminal "
         "on vdd, read at the operating point, which agreed with the supply current of a transient after "
         "power-up within 1 %. The bias pins' currents come from the board's mirrors at vdd and are counted too.",
