@@ -1,6 +1,6 @@
 # Crossing corners
 
-Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.toml ac cccii ddcc power settle --corner x_ss_cold,x_ff_hot_low_supply,x_ss_passives_low,x_ff_passives_high --samples 0 -j 4 --out build/crossings` on the schematic of the tree 8aae4cd (exit status 1). The corners are those of runs/crossings.toml:
+Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.toml ac cccii ddcc power settle --corner x_ss_cold,x_ff_hot_low_supply,x_ss_passives_low,x_ff_passives_high --samples 0 -j 4 --out build/crossings` on the schematic of the tree bd1aab2 (exit status 1). The corners are those of runs/crossings.toml:
 
 | corner | process | vdd (V) | temp (C) | res and cap |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Mismatch split at tt
 
-Written by `python3 runs/mismatch_split.py`, which ran `signoff sim build/mismatch_split/split.toml split --corner tt --samples 0 --schematic --out build/mismatch_split/out` on the schematic of the tree 8aae4cd. Each MOS threshold was moved by one sigma of the kit's mismatch model, one device at a time, and the table gives the shift of lp against vcm and of f0 at the default biases. The sums are root-sum-square over all devices and assume independent, linear contributions. Passive mismatch is left out: one res_high_po unit of R1 has a sigma of 0.34 % and one MIM unit 0.013 %.
+Written by `python3 runs/mismatch_split.py`, which ran `signoff sim build/mismatch_split/mismatch_split.toml mismatch_split --corner tt --samples 0 --schematic --out build/mismatch_split/out` on the schematic of the tree bd1aab2. Each MOS threshold was moved by one sigma of the kit's mismatch model, one device at a time, and the table gives the shift of lp against vcm and of f0 at the default biases. The sums are root-sum-square over all devices and assume independent, linear contributions. Passive mismatch is left out: one res_high_po unit of R1 has a sigma of 0.34 % and one MIM unit 0.013 %.
 
 Nominal: lp offset 2.99 mV, f0 9.5430 MHz. Root-sum-square of the shifts: lp offset 15.41 mV, f0 2.474 %.
 

@@ -1,6 +1,6 @@
 # Supply current by branch
 
-Written by `python3 runs/supply_budget.py tt ss_cold ff_hot`, which ran `signoff sim build/supply_budget/budget.toml budget --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 3 --out build/supply_budget/out` on the schematic of the tree 8aae4cd, at the default biases. Each branch is a device with a terminal on vdd, read at the operating point, which agreed with the supply current of a transient after power-up within 1 %. The bias pins' currents come from the board's mirrors at vdd and are counted too.
+Written by `python3 runs/supply_budget.py tt ss_cold ff_hot`, which ran `signoff sim build/supply_budget/supply_budget.toml supply_budget --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 3 --out build/supply_budget/out` on the schematic of the tree bd1aab2, at the default biases. Each branch is a device with a terminal on vdd, read at the operating point, which agreed with the supply current of a transient after power-up within 1 %. The bias pins' currents come from the board's mirrors at vdd and are counted too.
 
 ## Blocks
 
