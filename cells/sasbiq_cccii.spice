@@ -25,14 +25,6 @@ XM11 vss y yp yp sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 nf=50 ad=72.5 as=75.4 p
 XM12 top yp x x sky130_fd_pr__nfet_01v8_lvt w=90 l=0.25 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9   ; near 1 uA/um, low Vgs leaves XM2 its Vsd
 XM13 bot yn x x sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4   ; own well on x, L = 0.5 for output resistance
 
-* p-well to deep n-well junctions of XM10 and XM12
-* These are capacitors because the kit's pw2dn diode in their place stalled
-* the power-up transient at sub-picosecond steps.
-* Values are the pw2dn junction at its reverse bias for a well 1 um around
-* each device: 1.35 V on yn and 0.9 V on x.
-Cdnw_yn yn vdd 11.4f
-Cdnw_x x vdd 43.6f
-
 * top mirror
 XM14 top_s top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32   ; short, low Vsg keeps XM12 saturated at ss_cold
 XM15 top casp top_s vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5   ; wide for a low Vdsat at ff_hot
@@ -64,31 +56,5 @@ XM30 rp_s rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=5.8 as=5.8 
 XM31 rp casp rp_s vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 nf=4 ad=5.075 as=7.613 pd=36.16 ps=54.24
 XM32 zn_ps rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=0.35 nf=6 ad=8.483 as=11.31 pd=60.24 ps=80.32
 XM33 zn casp zn_ps vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 nf=8 ad=10.15 as=12.69 pd=72.32 ps=90.4   ; twice XM31
-
-* wire estimates
-Cw_y y vss 10f
-Cw_x x vss 67f   ; includes the XM13 well
-Cw_zp zp vss 15f
-Cw_zn zn vss 15f
-Cw_bias bias vss 10f
-Cw_yp yp vss 110f   ; includes the XM11 well
-Cw_yn yn vss 15f
-Cw_sink sink vss 5f
-Cw_casn casn vss 10f
-Cw_casp casp vss 10f
-Cw_top top vss 20f
-Cw_bot bot vss 15f
-Cw_rn rn vss 10f
-Cw_rp rp vss 10f
-Cw_top_s top_s vss 3f
-Cw_topz_s topz_s vss 3f
-Cw_topr_s topr_s vss 3f
-Cw_bot_s bot_s vss 3f
-Cw_botz_s botz_s vss 3f
-Cw_botr_s botr_s vss 3f
-Cw_rn_s rn_s vss 3f
-Cw_zn_ns zn_ns vss 3f
-Cw_rp_s rp_s vss 3f
-Cw_zn_ps zn_ps vss 3f
 
 .ends sasbiq_cccii

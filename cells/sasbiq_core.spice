@@ -54,17 +54,4 @@ XC2N lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2O lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 
-* wire estimates
-Cw_vin vin vss 30f
-Cw_hp hp vss 60f
-Cw_x x vss 60f
-Cw_xs xs vss 20f
-Cw_bp bp vss 100f
-Cw_lp lp vss 150f
-Cw_qn qn vss 50f
-Cw_vcm vcm vss 200f
-Cw_bias_ddcc bias_ddcc vss 20f
-Cw_bias_c1 bias_c1 vss 20f
-Cw_bias_c2 bias_c2 vss 20f
-
 .ends sasbiq_core

@@ -93,50 +93,4 @@ XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=53.33 l=1 nf=4 ad=7.733 as=11
 XNZN nz3 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; 4/3 of N1
 XNCZN zn ncz nz3 vss sky130_fd_pr__nfet_01v8_lvt w=26.67 l=1 nf=2 ad=3.867 as=7.733 pd=27.25 ps=54.49   ; 4/3 of NC1
 
-* wire estimates, with the own wells of the pairs, MN, MP, M3 and M4
-Cw_bias bias vss 20f
-Cw_nb nb vss 15f
-Cw_pcas pcas vss 5f
-Cw_ncas ncas vss 5f
-Cw_pcz pcz vss 10f
-Cw_ncz ncz vss 10f
-Cw_rpc rpc vss 3f
-Cw_rnc rnc vss 3f
-Cw_rpz rpz vss 3f
-Cw_rnz rnz vss 3f
-Cw_y1 y1 vss 5f
-Cw_y2 y2 vss 5f
-Cw_y3 y3 vss 5f
-Cw_xs xs vss 5f
-Cw_sa1 sa1 vss 10f
-Cw_sa2 sa2 vss 10f
-Cw_sb1 sb1 vss 10f
-Cw_sb2 sb2 vss 10f
-Cw_d1 d1 vss 5f
-Cw_d2 d2 vss 5f
-Cw_e1 e1 vss 5f
-Cw_g1 g1 vss 3f
-Cw_g2 g2 vss 3f
-Cw_a a vss 5f
-Cw_cz cz vss 3f
-Cw_gn gn vss 15f
-Cw_gp gp vss 8f
-Cw_pd pd vss 10f
-Cw_nd nd vss 8f
-Cw_pd2 pd2 vss 8f
-Cw_nd2 nd2 vss 8f
-Cw_ps1 ps1 vss 3f
-Cw_ps2 ps2 vss 3f
-Cw_ns1 ns1 vss 3f
-Cw_ns2 ns2 vss 3f
-Cw_pz1 pz1 vss 3f
-Cw_nz1 nz1 vss 3f
-Cw_pz2 pz2 vss 3f
-Cw_nz2 nz2 vss 3f
-Cw_pz3 pz3 vss 3f
-Cw_nz3 nz3 vss 3f
-Cw_zp zp vss 10f
-Cw_zn zn vss 10f
-Cw_x x vss 50f
-
 .ends sasbiq_ddcc
