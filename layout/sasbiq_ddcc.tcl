@@ -312,12 +312,7 @@ proc draw_sasbiq_ddcc {} {
 
     # row 2: NMOS mirror and the N side of the current sensing
     ddcc_row $top 2 3
-    set x [ddcc_group $nfet 8 0.5 1 vss $left {
-        {XDL1 {vss vss} vss}
-        {XMNL1_1 {vss g1} e1} {XMNL2_1 {vss g2} e1} {XMNL2_2 {vss g2} e1} {XMNL1_2 {vss g1} e1}
-        {XDL2 {vss vss} vss}
-        {XMNC1_1 {g1 e1} ncas} {XMNC2_1 {g2 a} ncas} {XMNC2_2 {g2 a} ncas} {XMNC1_2 {g1 e1} ncas}
-    }]
+    set x [ddcc_group $nfet 13.335 1 2 vss $left {{XNCZN {nz3 zn nz3} ncz}}]
     set x [ddcc_group $nfet 10 0.25 1 vss [expr {$x + 0.6}] {
         {XNZN_1 {vss nz3} nd2} {XNZN_2 {vss nz3} nd2}
         {XN1_1 {vss ns1} nd} {XNZP_1 {vss nz1} nd} {XN1_2 {vss ns1} nd}
@@ -331,7 +326,13 @@ proc draw_sasbiq_ddcc {} {
     set x [ddcc_group $nfet 7.5 0.25 1 vss [expr {$x + 0.6}] {
         {XN2_1 {vss ns2} nd2} {XNZI_1 {vss nz2} nd} {XNZI_2 {vss nz2} nd} {XN2_2 {vss ns2} nd2}
     }]
-    set x [ddcc_group $nfet 13.335 1 2 vss [expr {$x + 0.6}] {{XNCZN {nz3 zn nz3} ncz}}]
+    # the mirror ends at the east, so that node a stays short
+    set x [ddcc_group $nfet 8 0.5 1 vss [expr {$x + 0.6}] {
+        {XDL1 {vss vss} vss}
+        {XMNL1_1 {vss g1} e1} {XMNL2_1 {vss g2} e1} {XMNL2_2 {vss g2} e1} {XMNL1_2 {vss g1} e1}
+        {XDL2 {vss vss} vss}
+        {XMNC1_1 {g1 e1} ncas} {XMNC2_1 {g2 a} ncas} {XMNC2_2 {g2 a} ncas} {XMNC1_2 {g1 e1} ncas}
+    }]
     set top [ddcc_channel 3 {vss g1 g2 e1 ns1 nz1 nz2 ns2 nz3 nd zp nd2 pd2 zn a gn}]
 
     # row 3: the followers' NMOS, each on its own p-well
@@ -396,16 +397,17 @@ proc draw_sasbiq_ddcc {} {
     }
     lappend units {XDF2 {vdd vdd vdd} vdd}
     set x [ddcc_group $pfet 17 1 2 vdd $left $units]
-    set x [ddcc_group $pfet 5 0.5 2 vdd [expr {$x + 0.6}] {
-        {XMPC1_1 {d1 e1 d1} pcas} {XMPC2_1 {d2 a d2} pcas} {XMPC2_2 {d2 a d2} pcas}
-        {XMPC1_2 {d1 e1 d1} pcas} {XMPC1_3 {d1 e1 d1} pcas} {XMPC2_3 {d2 a d2} pcas}
-    }]
     set x [ddcc_group $pfet 8 1 6 vdd [expr {$x + 0.6}] {{XMT {vdd gn vdd gn vdd gn vdd} bias}}]
     set x [ddcc_group $pfet 8 1 2 vdd $x {{XMB0 {vdd bias vdd} bias}}]
     set x [ddcc_group $pfet 8 1 1 vdd $x {{XMB1 {vdd nb} bias}}]
     set x [ddcc_group $pfet 4 1 1 vdd [expr {$x + 0.6}] {{XMB5 {vdd ncas} bias} {XMB9 {vdd ncz} bias}}]
     set x [ddcc_group $pfet 2.5 0.5 1 vdd [expr {$x + 0.6}] {{XMB4 {rpc pcas} pcas}}]
     set x [ddcc_group $pfet 2 1 1 vdd [expr {$x + 0.6}] {{XMB8 {rpz pcz} pcz}}]
+    # cascodes at the east end, next to the followers that node a drives
+    set x [ddcc_group $pfet 5 0.5 2 vdd [expr {$x + 0.6}] {
+        {XMPC1_1 {d1 e1 d1} pcas} {XMPC2_1 {d2 a d2} pcas} {XMPC2_2 {d2 a d2} pcas}
+        {XMPC1_2 {d1 e1 d1} pcas} {XMPC1_3 {d1 e1 d1} pcas} {XMPC2_3 {d2 a d2} pcas}
+    }]
     rect nwell [expr {$left - 0.265}] [expr {$::ddcc_base - 0.265}] [expr {$x + 0.265}] [expr {$::ddcc_top + 0.265}]
     set top [ddcc_channel 6 {d1 d2 e1 gn bias nb ncas ncz pcas pcz a rpc rpz vdd rpc+ rpz+ a+ rnc vss rnz sa1 sb1 cz}]
 
@@ -417,7 +419,7 @@ proc draw_sasbiq_ddcc {} {
     set x [ddcc_resistor XRNZ [expr {$x + 0.6}] 42.8 4 rnz vss]
     set x [ddcc_resistor XRSA [expr {$x + 0.6}] 26.1 1 sa1 sa2]
     set x [ddcc_resistor XRSB [expr {$x + 0.6}] 28.55 1 sb1 sb2]
-    set x [ddcc_resistor XRZ [expr {$x + 0.6}] 38 1 cz vss]
+    set x [ddcc_resistor XRZ [expr {$left + 66.0}] 38 1 cz vss]
     set cap_x [expr {$x + 1.5}]
     set cap_y [expr {$::ddcc_base + 2.0}]
     device XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y 0 w 4.5 l 4.5
@@ -425,13 +427,12 @@ proc draw_sasbiq_ddcc {} {
 
     ddcc_draw_taps
 
-    # compensation cap: top plate down on met4, bottom plate on met3
+    # compensation cap: top plate down on met4 to a pad that meets the
+    # a trunk, bottom plate on met3
     set ay [ddcc_track_y 6 a+]
     rect metal4 [expr {$cap_x + 0.8}] [expr {$ay - 0.3}] [expr {$cap_x + 1.6}] [expr {$cap_y + 1.0}]
     rect metal3 [expr {$cap_x + 0.8}] [expr {$ay - 0.3}] [expr {$cap_x + 2.2}] [expr {$ay + 0.3}]
     rect via3 [expr {$cap_x + 1.04}] [expr {$ay - 0.16}] [expr {$cap_x + 1.36}] [expr {$ay + 0.16}]
-    ddcc_via2 [expr {$cap_x + 1.9}] $ay
-    ddcc_reach 6 a+ [expr {$cap_x + 1.9}]
     set cy [ddcc_track_y 6 cz]
     rect metal3 [expr {$cap_x + 5.3}] [expr {$cy - 0.3}] [expr {$cap_x + 6.3}] [expr {$cap_y + 0.5}]
     ddcc_via2 [expr {$cap_x + 5.8}] $cy
@@ -452,10 +453,10 @@ proc draw_sasbiq_ddcc {} {
 
     # signal trunks over the devices, each near its own taps
     set pair_center [expr {round($pair_center)}]
-    foreach {net dx} {d1 -4.5 d2 -3.5 e1 -2.5 sa1 3 sa2 4 sb1 5 sb2 6} {
+    foreach {net dx} {d1 -4.5 d2 -3.5 sa1 3 sa2 4 sb1 5 sb2 6} {
         ddcc_trunk $net [expr {$pair_center + $dx}]
     }
-    foreach {net dx} {nd2 37 pd2 43 a 47 nd 54 gp 62 pd 66 gn 75} {
+    foreach {net dx} {nd2 37 pd2 43 nd 54 e1 58 gp 62 pd 66 a 72 gn 75} {
         ddcc_trunk $net [expr {$left + $dx}]
     }
     foreach {net dx} {zp 51 zn 69} {
