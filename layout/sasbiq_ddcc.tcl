@@ -4,8 +4,8 @@
 # contacts at the bottom only (topc 0), so its source and drain strips rise
 # straight into the routing channel above the row on met1 and its gate drops
 # into the channel below. Each channel holds one met2 track per net, and
-# nets that meet more than one channel are joined by met3 trunks in a
-# corridor on the west side. The ports sit on met3 at the south and east edges.
+# nets that meet more than one channel are joined by met3 trunks, over the
+# devices for signals and in a corridor on the west side for the bias nets.
 
 # Grid of the routing
 set ddcc_pitch 0.56
@@ -233,7 +233,6 @@ proc ddcc_draw_tracks {} {
 }
 
 proc draw_sasbiq_ddcc {} {
-    global ddcc_pitch
     set ::ddcc_taps {}
     array unset ::ddcc_tracks
     array unset ::ddcc_y0
