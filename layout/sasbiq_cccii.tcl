@@ -250,11 +250,11 @@ proc draw_sasbiq_cccii {} {
     cccii_place XM10 n [expr {$centre10 - 1.315}] $loop 4 0.18 2 vdd yn y 1
     set well10 [cccii_deep_well XM10]
     set width [cccii_snap [expr {[cccii_get XM11a x1] + 2.0}]]
-    set ::cccii_balance [expr {[cccii_get XM12 cx] + [cccii_get XM13a cx] - [cccii_get XM10 cx] - [cccii_get XM11a cx]}]
+    set balance [expr {[cccii_get XM12 cx] + [cccii_get XM13a cx] - [cccii_get XM10 cx] - [cccii_get XM11a cx]}]
 
-    # Columns through the gap between the two deep n-wells
+    # Columns on met3, most of them through the gap between the deep n-wells.
     # rn and rp land on the centres of XM28_2 and XM32_2, clear of the steps
-    # between their gate rows and those of XM26 and XM30.
+    # between their gate rows and those of XM26 and XM30 (met1 notches).
     set col_zn 7.9
     set col_sink 8.9
     set col_rn 9.905
@@ -267,8 +267,7 @@ proc draw_sasbiq_cccii {} {
     set col_top 23.0
     set col_zp 27.5
 
-    # Loop wiring: slots about the row centre
-    set loop_units {XM10 XM12 XM13a XM13b XM11a XM11b}
+    # Loop wiring, with the gates of each folded PMOS joined between its halves
     set spine_vdd 0.8
     set spine_vss [expr {$width - 0.8}]
     foreach pair {{XM13a XM13b} {XM11a XM11b}} {
@@ -336,10 +335,10 @@ proc draw_sasbiq_cccii {} {
     rect metal3 [expr {$width - 1.45}] [expr {$loop - 3.0}] [expr {$width - 1.05}] [expr {$loop - 1.55}]
     pin x metal3 $pin_x0 [expr {$loop - 5.0}] $width [expr {$loop - 2.5}]
 
-
     # Rows, bottom to top: NMOS bias, NMOS mirrors, NMOS cascodes, loop,
     # PMOS cascodes, PMOS mirrors, PMOS bias. Each matched group is a row of
-    # equal units in common centroid with a dummy at each end.
+    # equal units in common centroid with a dummy at each end. A PMOS box
+    # carries 0.18 um of n-well, so its 0.24 um gap is the NMOS 0.6 um.
     set x0 2.5
     set n1 10.0
     set n2 23.0
@@ -481,6 +480,9 @@ proc draw_sasbiq_cccii {} {
     foreach name {DP2_1 DP2_2 DP2_3} {
         cccii_dummy_gate $name
     }
+    if {abs($col_rn - [cccii_get XM28_2 cx]) > 0.01 || abs($col_rp - [cccii_get XM32_2 cx]) > 0.01} {
+        error "rn or rp column is off its unit centre"
+    }
     set rp_p2 [cccii_gvia [cccii_at $row_p2 $col_rp] bottom $col_rp]
     set top_p2 [cccii_gvia [cccii_at $row_p2 $col_top] bottom $col_top]
 
@@ -520,7 +522,7 @@ proc draw_sasbiq_cccii {} {
         cccii_column $x [expr {$n2 + 0.85 * $k}] [expr {$n3 + 0.85 * $k}]
     }
     foreach x {5.0 6.5 19.0 20.5 25.0} k {-1 1 3 -3 4} {
-        cccii_column $x [expr {$p3 + 0.85 * ($k == 3 ? 3 : $k == -3 ? -3 : $k)}] [expr {$p2 + 0.85 * $k}]
+        cccii_column $x [expr {$p3 + 0.85 * $k}] [expr {$p2 + 0.85 * $k}]
     }
 
     # Columns between rows
@@ -573,6 +575,6 @@ proc draw_sasbiq_cccii {} {
     cccii_via2 [expr {$width - 1.25}] [expr {$p3 + 0.85 * 5}]
     pin zp metal3 [expr {$width - 2.5}] [expr {$p3 + 0.85 * 5 - 1.25}] $width [expr {$p3 + 0.85 * 5 + 1.25}]
 
-    puts "sasbiq_cccii: $width x $height um, loop centroid balance $::cccii_balance um"
+    puts "sasbiq_cccii: $width x $height um, loop centroid balance $balance um"
     write_cell
 }
