@@ -7,6 +7,8 @@ IB2 ?= 40u
 AMP ?= 0.2
 FREQ ?= 1e6
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # CORNER=ss or ff picks the locked cold or hot corner from TEMP
 locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell awk 'BEGIN { print ($(TEMP) < 27) ? "cold" : "hot" }'),hot),$(CORNER))
@@ -14,22 +16,36 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
+.PHONY: layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
 
-ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc:
+ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
 	$(call sim,$@)
 
-thd:
+thd: $(GDS)
 	$(call sim,thd) --at amp=$(AMP) --at freq=$(FREQ)
+
+# the core and its blocks, as GDS in build/layout, one Magic session each
+GDS := $(foreach cell,sasbiq_ddcc sasbiq_cccii sasbiq_core,build/layout/$(cell).gds)
+
+build/layout/%.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	LAYOUT_CELL=$* $(MAGIC) layout/sasbiq_core.tcl </dev/null
+
+layout: $(GDS)
+
+# the layout plot of the README, from the GDS that make layout wrote
+layout_plot:
+	$(PYTHON_EXE) layout/plot.py build/layout/sasbiq_core.gds doc/img/sasbiq_core.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
+	signoff run signoff/sasbiq_core.toml
 
 # once before the corners are closed, outside CI
-crossings:
+crossings: $(GDS)
 	$(PYTHON) runs/crossings.py -j 4
 
 mismatch_split:

@@ -1,5 +1,6 @@
 * sasbiq on the test board
 
+.include "$ROOT/cells/sasbiq_bias.spice"
 .include "$ROOT/cells/sasbiq_core.spice"
 .include "$ROOT/cells/sasbiq.spice"
 .include "$ROOT/benches/board.spice"

@@ -39,16 +39,21 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # A labelled port on metal, so that extraction finds it in the top cell
+# Each port is also kept in ::ports, so a parent can wire to it.
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.5 0 0 0 c $layer
     port make
+    lappend ::ports($::layout_cell,$name) [list $layer $x0 $y0 $x1 $y1]
 }
 
-# Write the edit cell to build/layout as .mag and GDS
+# Write the edit cell to build/layout as GDS, if it is the cell that this
+# session was started for (LAYOUT_CELL). Magic drops the rpm layer from the
+# resistor cells that it writes a second time in one session, so each GDS
+# comes from a session of its own.
 proc write_cell {} {
     select top cell
-    cellname filepath $::layout_cell build/layout
-    save $::layout_cell
-    gds write build/layout/$::layout_cell.gds
+    if {$::layout_cell eq $::env(LAYOUT_CELL)} {
+        gds write build/layout/$::layout_cell.gds
+    }
 }
