@@ -210,5 +210,5 @@ Findings not taken
      - This follows from the end term of the per-width files. In the combined models the head and the body move by about the same fraction, so short units are no worse. Rb is kept in long segments for matching and for the layout, and the short Ra units only set the 1:6 tap, whose error reaches HP divided by seven.
      - f0 at the corners as in DR3.
    * - res_high_po is noiseless in ngspice.
-     - True of the per-width behavioural subcircuit only; the combined models use a plain resistor, which has thermal noise. The noise bench prints R1's share of the output noise.
+     - True of the per-width behavioural subcircuit only; the combined models use a plain resistor, which has thermal noise. On the schematic, the noise post with `--part 'r1=xr1[a-h]\.'` printed R1's share of the output noise. The extraction renumbers the resistors, so the signed-off noise bench prints the total alone.
      - r1_share_pct 0.73 % (ff_hot) to 0.81 % (ss_cold); output noise 188 to 293 uV against 400 uV: met.

@@ -1,6 +1,7 @@
 """Shared by the run scripts: the tree's name and the cell instances as the test board places them."""
 
 import functools
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 # what a run reads; the records in runs/ that the scripts write are left out
-INPUTS = ("cells", "benches", "signoff", "sasbiq", "runs/*.py", "runs/*.toml")
+INPUTS = ("cells", "benches", "layout", "signoff", "sasbiq", "runs/*.py", "runs/*.toml")
 
 
 def tree():
@@ -40,6 +41,23 @@ def simulate(name, deck, corners, cores=None):
             raise SystemExit(f"{name}: {log.relative_to(ROOT)} is missing")
         logs[corner] = log.read_text()
     return " ".join(command), logs
+
+
+FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
+
+
+def printed_figures(stdout, benches, corners):
+    """The figures that signoff sim printed, as {(bench, name): {corner: text}}."""
+    figures = {}
+    for line in stdout.splitlines():
+        found = FIGURE_LINE.fullmatch(line.strip())
+        if found and found[1] in benches and found[2] in corners:
+            for item in found[3].split(", "):
+                name, equals, value = item.partition("=")
+                if not equals:
+                    raise SystemExit(f"cannot read {item!r} in {line!r}")
+                figures.setdefault((found[1], name), {})[found[2]] = value
+    return figures
 
 
 # where each cell sits in the board's sasbiq instance

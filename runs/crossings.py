@@ -9,7 +9,6 @@ configuration. Writes runs/crossings.md.
 import argparse
 import csv
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from sasbiq.results import holds, limit, rows as spec_rows  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "runs"))
-from common import tree  # noqa: E402
+from common import printed_figures, tree  # noqa: E402
 
 CONFIG = "runs/crossings.toml"
 BENCHES = {
@@ -30,7 +29,6 @@ BENCHES = {
     "power": "supply power and bias pin headroom",
     "settle": "power-up, burst and quiet at the four bias ends",
 }
-FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
 
 
 def main():
@@ -44,15 +42,7 @@ def main():
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "--samples", "0",
                "-j", args.cores, "--out", "build/crossings"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = FIGURE_LINE.fullmatch(line.strip())
-        if found and found[1] in BENCHES and found[2] in names:
-            for item in found[3].split(", "):
-                name, equals, value = item.partition("=")
-                if not equals:
-                    sys.exit(f"crossings: cannot read {item!r} in {line!r}")
-                figures.setdefault((found[1], name), {})[found[2]] = value
+    figures = printed_figures(result.stdout, BENCHES, names)
 
     missing = [(bench, corner) for bench in BENCHES for corner in names
                if not any(key[0] == bench and corner in values for key, values in figures.items())]

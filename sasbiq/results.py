@@ -1,5 +1,6 @@
 """Result table of the last signoff run, written into README.md."""
 
+import argparse
 import csv
 import datetime
 import json
@@ -9,7 +10,6 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-NETLIST = {"schematic": "sch", "extracted": "ext"}
 BEGIN = "<!-- results: written by python3 -m sasbiq.results -->"
 END = "<!-- end of results -->"
 
@@ -41,28 +41,65 @@ def unmeasured(report, measured):
             for item in items if item["status"] == "error" or item["name"] not in measured}
 
 
-def table(config, values_csv, report, label):
-    with open(values_csv, newline="") as handle:
-        values = [((record["row"], record["where"]), (float(record["value"]), record["netlist"]))
-                  for record in csv.DictReader(handle)]
-    errors = unmeasured(report, {key[0] for key, _ in values})
+def view(runs, bench, where):
+    """sch or ext, from the cells that the run of bench at where simulated.
 
-    lines = [f"Figures of {label}. sch marks a schematic simulation, a miss is marked *missed*, "
-             "and a blank cell gave no figure in that run.", "",
+    signoff marks a run with any schematic cell as schematic, so a run of the
+    extracted core with the schematic bias block is read from its netlist.
+    """
+    if "sample" in where:
+        where = where.split(",")[0] + "_sample_1"
+    cells = runs / bench / where / "cells.spice"
+    if not cells.is_file():
+        sys.exit(f"results: {cells} is missing")
+    return "ext" if "sasbiq_core, extracted by Magic" in cells.read_text() else "sch"
+
+
+def read_values(values_csv, config):
+    """{(row, where): (value, view)} from a run's values.csv and its run folders."""
+    benches = {spec["name"]: spec["figure"].split(".")[0] for spec in rows(config)}
+    runs = values_csv.parent
+    values = []
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            tag = view(runs, benches[record["row"]], record["where"])
+            values.append(((record["row"], record["where"]), (float(record["value"]), tag)))
+    return values
+
+
+def cell(spec, values, where):
+    if where != "mismatch" and where not in spec.get("corners", CORNERS):
+        return ""
+    found = [item for key, item in values if key[0] == spec["name"]
+             and (key[1] == where or (where == "mismatch" and "sample" in key[1]))]
+    if not found:
+        return ""
+    tags = sorted({tag for _, tag in found})
+    text = " / ".join(f"{value:.4g}" for value, _ in found) + f" {'+'.join(tags)}"
+    met = all(holds(spec, value) for value, _ in found)
+    return text if met else f"{text}, *missed*"
+
+
+def table(config, values_csv, report, label, schematic=None):
+    """The whole run's figures per row and corner, and beside them a
+    schematic run's where one is given."""
+    values = read_values(values_csv, config)
+    errors = unmeasured(report, {key[0] for key, _ in values})
+    compared = read_values(schematic[0], config) if schematic else []
+
+    intro = f"Figures of {label}."
+    if schematic:
+        intro += f" Beside them, where it ran, {schematic[1]}."
+    lines = [intro + " sch marks a schematic simulation and ext the extracted core, a miss is marked "
+             "*missed*, and a blank cell gave no figure in that run.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | mismatch |",
              "|---|---|" + "---|" * (len(CORNERS) + 1)]
     for spec in rows(config):
         cells = []
         for where in CORNERS + ("mismatch",):
-            found = [item for key, item in values if key[0] == spec["name"]
-                     and (key[1] == where or (where == "mismatch" and "sample" in key[1]))]
-            if not found:
-                cells.append("")
-                continue
-            netlist = NETLIST.get(found[0][1], found[0][1])
-            text = " / ".join(f"{value:.4g}" for value, _ in found) + f" {netlist}"
-            met = all(holds(spec, value) for value, _ in found)
-            cells.append(text if met else f"{text}, *missed*")
+            text = cell(spec, values, where)
+            other = cell(spec, compared, where)
+            cells.append(f"{text}<br>{other}" if text and other else text or other)
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {spec['name']}{stretch} | {limit(spec)} | " + " | ".join(cells) + " |")
     if errors:
@@ -72,10 +109,18 @@ def table(config, values_csv, report, label):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", type=Path, metavar="VALUES_CSV",
+                        help="values.csv of a signoff sim --schematic run, shown beside the whole run")
+    parser.add_argument("--schematic-label", default="",
+                        help="the command and tree of that run, as the table names it")
+    args = parser.parse_args()
     config = Path("signoff/sasbiq.toml")
     values_csv = Path("build/signoff/sasbiq/spec/values.csv")
     report = Path("build/signoff/sasbiq/report.json")
-    for needed in (values_csv, report):
+    if args.schematic and not args.schematic_label:
+        sys.exit("results: --schematic needs --schematic-label naming its run")
+    for needed in (values_csv, report) + ((args.schematic,) if args.schematic else ()):
         if not needed.is_file():
             sys.exit(f"results: {needed} is missing; run signoff run {config} first")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
@@ -89,7 +134,7 @@ def main():
         sys.exit("results: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, report, label)}\n{END}{tail}")
+    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, report, label, args.schematic and (args.schematic, args.schematic_label))}\n{END}{tail}")
 
 
 if __name__ == "__main__":

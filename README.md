@@ -27,11 +27,11 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 
 | output | transfer | at the default biases |
 |---|---|---|
-| hp | (6/7) s^2 / D | unity above f0 |
+| hp | (7/8) s^2 / D | unity above f0 |
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 7/6, so hp is taken at Rb/(Ra + Rb) = 6/7 of x. The CCCII X resistance Rx goes as about IB^-0.72 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.36 and Q spans about 0.4 to 4 over the IB2 range at IB1 = 80 uA.
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 8/7, so hp is taken at Rb/(Ra + Rb) = 7/8 of x. The CCCII X resistance Rx goes as about IB^-0.72 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.36 and Q spans about 0.4 to 4 over the IB2 range at IB1 = 80 uA.
 
 ## Pins
 
@@ -42,7 +42,7 @@ D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X v
 | vcm | input | mid-rail reference, vdd/2 through a source resistance (50 Ohm on the test board) |
 | ib1 | input | bias current into the pin from a source at vdd, 20 to 160 uA (default 80 uA), tunes f0. The pin sits at least 0.3 V below vdd |
 | ib2 | input | bias current into the pin from a source at vdd, 12.5 to 100 uA (default 40 uA), sets Q. The pin sits at least 0.3 V below vdd |
-| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 196 Ohm (Ra parallel to Rb) |
+| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 175 Ohm (Ra parallel to Rb) |
 
 The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which sasbiq ties together.
 
@@ -56,13 +56,36 @@ The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which 
 | sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice, its loop NMOS in isolated p-wells with the body on the source |
 | sasbiq_bias | cells/sasbiq_bias.spice | low-voltage cascode inputs for ib1 and ib2, 1:1 copies to each CCCII, and the DDCC's own bias from a resistor reference, which does not follow IB1 |
 
-Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS and an estimated wire capacitance on each net. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q. The CCCIIs' Z- outputs lag their X currents, which leaves a residue in phase with x, so the DDCC's Z- is drawn at 4/3 of its X current to cancel it.
+Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS. The top level and the bias block carry an estimated wire capacitance on each net. The drawn cells (core, DDCC and CCCII) carry none, because an ideal capacitor fails LVS and the extraction of their layout gives the wiring. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q. The CCCIIs' Z- outputs lag their X currents, which leaves a residue in phase with x, so the DDCC's Z- is drawn at 4/3 of its X current to cancel it.
 
 The DDCC's bias is the current of a res_high_po string with one NMOS diode across vdd, copied at 2:1 (about 20 uA at tt). It holds the DDCC's loop bandwidth and its pairs' range whatever IB1 is, so the DDCC stays at 10 f0 or more at IB1 = 20 uA. It needs no start-up circuit.
 
+## Layout
+
+The filter core is drawn by a Magic Tcl script from the kit's device generators, and every row is signed off on its extraction. The bias block and the top level stay schematic. `make layout` writes the GDS of the DDCC, the CCCII and the core into build/layout, one Magic session each. Nothing that Magic writes is committed.
+
+| file | draws |
+|---|---|
+| layout/sasbiq_core.tcl | the core: placement, met4 and met5 wiring, the core's ports |
+| layout/sasbiq_ddcc.tcl | the DDCC, seven rows with routing channels between them |
+| layout/sasbiq_cccii.tcl | the CCCII, seven rows, placed twice |
+| layout/sasbiq_passives.tcl | R1 and R2 as one row of res_high_po strips, C1 and C2 as one MIM array |
+| layout/common.tcl | the few procs that every block uses |
+
+![sasbiq_core layout](doc/img/sasbiq_core.png)
+
+The core is 427.2 um by 393.0 um, or 0.168 mm2 (the area figure of signoff's LVS). Most of it is the array of 36.8 um MIM units (67,228 um2). The DDCC takes 23,378 um2 and each CCCII 7,294 um2.
+
+The layout keeps the matching that the offset and f0 spread need:
+- The DDCC's two input pairs are each split ABBA along one row with end dummies, every piece in its own p-well inside one deep n-well and tapped to its source. The fold sources XMF1/2 and the NMOS mirror XMNL1/2 are in common centroid with dummies, and the Z+ sensing copies are interdigitated.
+- Each CCCII's loop reads XM10, XM12, XM13, XM11, so that the loop's two gate-source sums share a centroid. XM10 and XM12 sit in their own deep n-wells. The X-current copies and the Z- mirrors are split into equal units in common centroid with end dummies.
+- Rb and R2 are interdigitated in one row of strips with a dummy at each end, and the four short Ra units sit at the row's west end, next to the DDCC's x port. C1's four units sit at the centre of the 4 by 5 active array, inside a ring of dummy units.
+
+signoff/sasbiq_core.toml judges the drawn cells alone: DRC in Magic and in the kit's KLayout deck, LVS of the DDCC, the CCCII and the core, the extraction, and the band-pass f0 of the extracted core (own row core_f0). Its planted fault, tests/faults/r1_unit_missing.patch, leaves one Rb unit out of the layout script, and LVS of the core must refuse it. doc/notes has one note for each block's layout and one for the core, with the problems met and their fixes.
+
 ## Results
 
-The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run`. Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. Rows not met are listed in signoff/pending with their reasons.
+The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. Rows not met are listed in signoff/pending with their reasons. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
 Figures of `signoff run signoff/sasbiq.toml` on the tree 6def4e6, 2026-12-25. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
@@ -97,12 +120,12 @@ Rows that the run could not measure in full, with its reason; their cells above 
 
 ## Getting started
 
-On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice and signoff, the first command installs the Python packages into a virtual environment and prints f0, Q and the passband gains at the default biases, each held to its rows; like `signoff sim`, it exits with 1 while a row at that point is missed. The second runs the tests of the measurement code.
+On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice, Magic and signoff, the first command installs the Python packages into a virtual environment, draws the core (make layout, about 30 s) and prints f0, Q and the passband gains of the extracted core at the default biases, each held to its rows. Like `signoff sim`, it exits with 1 while a row at that point is missed. The second runs the tests of the measurement code.
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
     PATH=$PWD/.venv/bin:$PATH make test
 
-The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off. Runs outside CI are `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
 
 ## Tools
 
@@ -112,15 +135,18 @@ The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=4
 | ngspice | all circuit simulation, with the PDK's combined models as signoff supplies them |
 | Python 3 with numpy, scipy and spicelib | the sasbiq package reads the raw files and computes the figures. spicelib, a maintained reader, parses ngspice's raw files, and sasbiq/raw.py adds the strict checks of header, byte count and finite data that spicelib leaves out |
 | pytest | tests of the measurement code |
+| Magic | draws the core from the kit's device generators (make layout), and extracts it under signoff |
+| netgen, KLayout | LVS and the kit's DRC deck, both run by signoff. KLayout's Python module also plots the layout |
 
-CI (.ci/run) installs what is missing, builds a virtual environment from requirements.txt, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It fails on SIGNOFF FAIL or ERROR.
+CI (.ci/run) installs what is missing, builds a virtual environment from requirements.txt, runs `make test`, draws the core with `make layout`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It fails on SIGNOFF FAIL or ERROR.
 
 ## Files
 
     cells/        one subcircuit a file
     benches/      ngspice decks, one per figure group, and the shared fixture
+    layout/       Magic Tcl scripts of the core and its blocks, and the plot script
     sasbiq/       raw reading and measurement
     tests/        pytest, cases/ (own inputs), fixtures/ (outside data), faults/ (patches)
-    signoff/      sasbiq.toml, the locked sasbiq.limits.toml, pending
+    signoff/      sasbiq.toml, sasbiq_core.toml (the drawn cells), the locked sasbiq.limits.toml, pending
     runs/         scripts for runs outside CI and the records they write, each naming its command and tree
-    doc/          design review, supply budget and design notes
+    doc/          design review, supply budget, design notes and the layout plot
