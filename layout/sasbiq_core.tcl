@@ -66,6 +66,17 @@ proc drop {use port trunk_y {column ""} {w 1.2}} {
     return $column
 }
 
+# 3 um via stacks from a block's rail at the given x offsets, up or down to a met5 trunk at y
+proc rail_drops {use port offsets y} {
+    lassign [lindex [block_port $use $port] 0] layer x0 y0 x1 y1
+    foreach offset $offsets {
+        set x [expr {$x0 + $offset}]
+        rect via3 [expr {$x - 1.0}] [expr {$y0 + 0.5}] [expr {$x + 1.0}] [expr {$y1 - 0.5}]
+        path4 3.0 $x [expr {($y0 + $y1) / 2.0}] $x $y
+        via4 $x $y
+    }
+}
+
 # A labelled core port on met5 at the west end of a trunk
 proc edge_pin {name y x {w 2.0}} {
     set half [expr {$w / 2.0}]
@@ -159,24 +170,13 @@ proc draw_sasbiq_core {} {
 
     # vdd: CCCII rails up to the channel trunk, the DDCC rail to a strap above it,
     # and the two joined at the west edge
-    foreach use {XCCCII1 XCCCII2} {
-        lassign [lindex [block_port $use vdd] 0] layer x0 y0 x1 y1
-        foreach offset {10 30 50} {
-            set x [expr {$x0 + $offset}]
-            rect via3 [expr {$x - 1.0}] [expr {$y0 + 0.5}] [expr {$x + 1.0}] [expr {$y1 - 0.5}]
-            path4 3.0 $x [expr {($y0 + $y1) / 2.0}] $x $vdd_y
-            via4 $x $vdd_y
-        }
-    }
+    rail_drops XCCCII1 vdd {10 30 50} $vdd_y
+    rail_drops XCCCII2 vdd {10 30 50} $vdd_y
     drop XCCCII2 zp $vdd_y 146
     trunk $vdd_y -14 146 3.0
     lassign [lindex [block_port XDDCC vdd] 0] layer x0 y0 x1 y1
     set strap_y [expr {$y1 + 5.0}]
-    foreach x {10 30 50 70 100} {
-        rect via3 [expr {$x - 1.0}] [expr {$y0 + 0.5}] [expr {$x + 1.0}] [expr {$y1 - 0.5}]
-        path4 3.0 $x [expr {($y0 + $y1) / 2.0}] $x $strap_y
-        via4 $x $strap_y
-    }
+    rail_drops XDDCC vdd {10 30 50 70 100} $strap_y
     trunk $strap_y -14 100 4.0
     path4 3.0 -14 $vdd_y -14 $strap_y
     via4 -14 $vdd_y
@@ -186,24 +186,12 @@ proc draw_sasbiq_core {} {
     # vss: CCCII rails and the MIM array down to a strap below, the DDCC rail
     # and R1's ring to the channel trunk, and the two joined at the west edge
     set floor_y -5
-    foreach use {XCCCII1 XCCCII2} {
-        lassign [lindex [block_port $use vss] 0] layer x0 y0 x1 y1
-        foreach offset {10 30 50} {
-            set x [expr {$x0 + $offset}]
-            rect via3 [expr {$x - 1.0}] [expr {$y0 + 0.5}] [expr {$x + 1.0}] [expr {$y1 - 0.5}]
-            path4 3.0 $x [expr {($y0 + $y1) / 2.0}] $x $floor_y
-            via4 $x $floor_y
-        }
-    }
+    rail_drops XCCCII1 vss {10 30 50} $floor_y
+    rail_drops XCCCII2 vss {10 30 50} $floor_y
     drop XCAPS vss $floor_y
     lassign [reach XCAPS vss] caps_vss_x
     trunk $floor_y -9 $caps_vss_x 4.0
-    lassign [lindex [block_port XDDCC vss] 0] layer x0 y0 x1 y1
-    foreach x {15 25 55 80 100} {
-        rect via3 [expr {$x - 1.0}] [expr {$y0 + 0.5}] [expr {$x + 1.0}] [expr {$y1 - 0.5}]
-        path4 3.0 $x [expr {($y0 + $y1) / 2.0}] $x $vss_y
-        via4 $x $vss_y
-    }
+    rail_drops XDDCC vss {15 25 55 80 100} $vss_y
     set res_vss_x [drop XRES vss $vss_y "" 3.0]
     trunk $vss_y -9 $res_vss_x 3.0
     path4 3.0 -9 $floor_y -9 $vss_y

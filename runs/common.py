@@ -43,6 +43,15 @@ def simulate(name, deck, corners, cores=None):
     return " ".join(command), logs
 
 
+# each block's shortest bench, and settle, with what it runs
+SHORTEST_BENCHES = {
+    "ac": "whole filter at the default biases",
+    "cccii": "one CCCII at IB = 40, 80 and 160 uA",
+    "ddcc": "the DDCC with R1 and its loads",
+    "power": "supply power and bias pin headroom",
+    "settle": "power-up, burst and quiet at the four bias ends",
+}
+
 FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
 
 

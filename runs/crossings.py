@@ -19,16 +19,9 @@ sys.path.insert(0, str(ROOT))
 from sasbiq.results import holds, limit, rows as spec_rows  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "runs"))
-from common import printed_figures, tree  # noqa: E402
+from common import SHORTEST_BENCHES as BENCHES, printed_figures, tree  # noqa: E402
 
 CONFIG = "runs/crossings.toml"
-BENCHES = {
-    "ac": "whole filter at the default biases",
-    "cccii": "one CCCII at IB = 40, 80 and 160 uA",
-    "ddcc": "the DDCC with R1 and its loads",
-    "power": "supply power and bias pin headroom",
-    "settle": "power-up, burst and quiet at the four bias ends",
-}
 
 
 def main():

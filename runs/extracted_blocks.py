@@ -12,17 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "runs"))
-from common import printed_figures, tree  # noqa: E402
+from common import SHORTEST_BENCHES as BENCHES, printed_figures, tree  # noqa: E402
 
 CONFIG = "signoff/sasbiq.toml"
 CORNERS = ("ss_cold", "ff_hot")
-BENCHES = {
-    "ac": "whole filter at the default biases",
-    "cccii": "one CCCII at IB = 40, 80 and 160 uA",
-    "ddcc": "the DDCC with R1 and its loads",
-    "power": "supply power and bias pin headroom",
-    "settle": "power-up, burst and quiet at the four bias ends",
-}
 
 # The cccii bench reads operating points of the schematic's named devices,
 # which the extraction renumbers, so the configuration keeps that block's
