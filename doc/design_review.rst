@@ -3,7 +3,7 @@ Design review
 
 The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). Before the corners were closed each block's shortest bench and the settle bench ran once at four crossing corners, and every row held there (runs/crossings.md). Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
 
-Unless a row says otherwise, each figure comes from the whole ``signoff run signoff/sasbiq.toml`` on commit e98f309, simulated on the schematic netlists at the five locked corners. No layout is drawn yet, so no figure here comes from an extracted netlist. Rows not met are in signoff/pending.
+Unless a row says otherwise, each figure comes from the whole ``signoff run signoff/sasbiq.toml`` on commit e98f309, simulated on the schematic netlists at the five locked corners. No layout is drawn yet, so no figure here comes from an extracted netlist. Rows not met are in signoff/pending. The core has since been drawn, and the whole run on the tree 4b7b15e simulated its extraction. Where a row below names an extracted figure it comes from that run, and the README's results table gives every row on both netlists.
 
 Review of the plan
 ------------------
@@ -71,7 +71,7 @@ Review of the plan
      - serious once drawn
      - stab now probes the DDCC loop inside the whole core (R2), so the drawn core's own extraction sets the loop's load. The cccii bench keeps 0.2 pF on each of X, Z+ and Z- as bench elements.
      - stab (row stability), cccii
-     - Phase margin 53.7 deg worst on the schematic. The extracted core is not drawn yet (pending row layout).
+     - Phase margin 53.7 deg worst on the schematic, 64.2 deg worst on the extracted core, where the DDCC's own crossing sits lower (ugf_ratio 12.8 to 16.1 at the IB1 ends and 16.9 to 22.0 at 80 uA, against 10 and 15): met.
 
 Review of the first cut
 -----------------------
@@ -185,7 +185,7 @@ Later changes
      - minor
      - Tap moved to 7/8. The DDCC's cascode replicas halved to 5 uA, which pays for the extra third. The ratio stays at 4/3, because a centred ratio would take the power margin, and the extracted core must be checked at ff_hot. The high-frequency swing goes into the datasheet.
      - ac (own row return_balance, row passband), power (row power)
-     - vcm_db -43.6 to -53.2 dB, HP at 5 f0 -0.28 to +0.20 dB, power 3.24 mW: met. At IB2 = 12.5 uA vcm_db reads -34.6 to -42.7 dB, where no row looks.
+     - vcm_db -43.6 to -53.2 dB, HP at 5 f0 -0.28 to +0.20 dB, power 3.24 mW: met. At IB2 = 12.5 uA vcm_db reads -34.6 to -42.7 dB, where no row looks. On the extracted core vcm_db is -41.1 dB at ff_hot and -43.1 dB at ff_cold, 1.1 dB inside the row, because the drawn CCCII's Z- lags more (zn_phase_deg -2.46 to -2.87 deg at tt on the cell's own extraction).
 
 
 Mismatch

@@ -1,4 +1,4 @@
-# sasbiq filter core, drawn from its blocks; run from the project root (make layout)
+# sasbiq filter core, drawn from its blocks (make layout, from the project root)
 
 # Placed blocks: use -> {cell x y}
 array set placed {}

@@ -52,8 +52,8 @@ def main():
              "from `make layout`'s GDS (capacitance only), the DDCC of the ddcc bench as extracted from its own "
              "GDS, and the schematic bias block. The cccii bench reads operating points of named devices, which "
              "extraction renumbers, so it runs on the schematic CCCII in both columns (marked sch*). signoff sim "
-             "judges every row at each corner that it is given, so it also reports the power row, which the "
-             "specification bounds at tt alone.", "",
+             "judges every row at each corner that it is given, so the rows listed under each command include "
+             "f0_typical and power, which the specification bounds at tt alone.", "",
              "Benches: " + ", ".join(f"{bench} ({about})" for bench, about in BENCHES.items()) + ".", ""]
     if missing:
         text += ["Runs that printed no figures, so the bench failed there:", ""]

@@ -5,6 +5,27 @@ layout/sasbiq_core.tcl places the four drawn blocks and wires them on met4 and m
 
 The core is 427.2 um by 393.0 um (signoff's figure sasbiq_core.area_um2 = 167,890 um2). The MIM array takes 67,228 um2, and the DDCC 23,378 um2 and each CCCII 7,294 um2 of it. A strip of about 240 um by 100 um above the MIM array is empty, because the array's lp port sets its height against the channel.
 
+Figures
+-------
+
+The whole ``signoff run signoff/sasbiq.toml`` on the tree 4b7b15e simulated the extracted core, and ``signoff sim --schematic`` of the same benches on that tree the schematic without wire estimates. Every binding row holds at all five corners on the extraction. The figures that moved most:
+
+======================  ======================  ======================
+figure                  schematic               extracted
+======================  ======================  ======================
+f0 at tt                9.556 MHz               9.458 MHz
+f0 over the corners     7.71 to 11.70 MHz       7.65 to 11.51 MHz
+HP at 5 f0, worst       0.28 dB                 0.33 dB
+ddcc_bandwidth          19.8 to 24.9            12.8 to 16.1 (at least 10)
+ddcc_bandwidth_default  26.0 to 34.0            16.9 to 22.0 (at least 15)
+stability               59.9 to 71.9 deg        64.2 to 70.4 deg
+return_balance          -42.9 to -50.9 dB       -41.1 to -54.5 dB
+settle, worst           0.0031 mV               0.095 mV
+noise, worst            295 uV                  307 uV
+======================  ======================  ======================
+
+The DDCC's loop is the block that loses most. Its own extraction puts 39 fF of wiring on node a (see the note on the DDCC layout). The loop's crossing falls by about a third but stays above both own rows. The phase margin at that crossing is larger, which fits a crossing that has moved down and away from the loop's higher poles, although no run separated the two. return_balance at ff_hot keeps 1.1 dB, because the drawn CCCII's Z- lags more than the schematic's and the DDCC's Z- ratio of 4/3 was set on the schematic.
+
 Problems met
 ------------
 

@@ -81,6 +81,8 @@ The layout keeps the matching that the offset and f0 spread need:
 - Each CCCII's loop reads XM10, XM12, XM13, XM11, so that the loop's two gate-source sums share a centroid. XM10 and XM12 sit in their own deep n-wells. The X-current copies and the Z- mirrors are split into equal units in common centroid with end dummies.
 - Rb and R2 are interdigitated in one row of strips with a dummy at each end, and the four short Ra units sit at the row's west end, next to the DDCC's x port. C1's four units sit at the centre of the 4 by 5 active array, inside a ring of dummy units.
 
+signoff/sasbiq.toml gives sasbiq_core its layout with `parasitics = "c"`, so every bench of the filter simulates the extracted core (capacitance only), and the ddcc block bench the DDCC's own extraction. It lists the DDCC and the CCCII beside the core and the bias block, so that their block benches and `--schematic` runs find their subcircuits. The cccii bench keeps the schematic CCCII, because it reads the operating points of named devices, which the extraction renumbers. The stability bench breaks the loop between x and xs, which stay separate nets of the drawn core.
+
 signoff/sasbiq_core.toml judges the drawn cells alone: DRC in Magic and in the kit's KLayout deck, LVS of the DDCC, the CCCII and the core, the extraction, and the band-pass f0 of the extracted core (own row core_f0). Its planted fault, tests/faults/r1_unit_missing.patch, leaves one Rb unit out of the layout script, and LVS of the core must refuse it. doc/notes has one note for each block's layout and one for the core, with the problems met and their fixes.
 
 ## Results
