@@ -90,30 +90,30 @@ signoff/sasbiq_core.toml judges the drawn cells alone: DRC in Magic and in the k
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. Rows not met are listed in signoff/pending with their reasons. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree 6def4e6, 2026-12-25. sch marks a schematic simulation, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree 519bc6c, 2026-12-25. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac tune qtune thd noise power stab bandwidth bandwidth_default settle cccii ddcc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same tree. sch marks a schematic simulation and ext the extracted core, a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
-| f0_typical | 9 to 11 MHz | 9.543 sch |  |  |  |  |  |
-| passband | <= 1 dB | 0.01116 sch | 0.2764 sch | 0.03554 sch | 0.02882 sch | 0.205 sch |  |
-| f0 | 7 to 13 MHz | 9.543 sch | 7.698 sch | 7.878 sch | 11.67 sch | 11.47 sch |  |
-| f0_tuning | >= 1.5 | 2.328 sch | 2.428 sch | 2.232 sch | 2.465 sch | 2.236 sch |  |
-| q_tuning | >= 2.2 | 7.71 sch | 8.987 sch | 7.118 sch | 9.187 sch | 7.89 sch |  |
-| q_tuning_f0 | <= 5 % | 1.383 sch | 1.059 sch | 0.9657 sch | 1.663 sch | 2.418 sch |  |
-| thd | <= -40 dB | -62.05 sch | -58.53 sch | -59.27 sch | -64.43 sch | -64.14 sch |  |
-| noise | <= 400 uV | 229.8 sch | 188.3 sch | 217.7 sch | 240.3 sch | 293.1 sch |  |
-| power | <= 3.3 mW | 3.241 sch |  |  |  |  |  |
-| stability | >= 45 deg | 56.2 sch | 65.38 sch | 59.43 sch | 53.72 sch | 55.35 sch |  |
+| f0_typical | 9 to 11 MHz | 9.458 ext<br>9.556 sch |  |  |  |  |  |
+| passband | <= 1 dB | 0.268 ext<br>0.01117 sch | 0.02451 ext<br>0.2848 sch | 0.2922 ext<br>0.03572 sch | 0.1842 ext<br>0.015 sch | 0.3291 ext<br>0.2378 sch |  |
+| f0 | 7 to 13 MHz | 9.458 ext<br>9.556 sch | 7.649 ext<br>7.712 sch | 7.836 ext<br>7.881 sch | 11.51 ext<br>11.7 sch | 11.35 ext<br>11.49 sch |  |
+| f0_tuning | >= 1.5 | 2.332 ext<br>2.331 sch | 2.423 ext<br>2.43 sch | 2.232 ext<br>2.234 sch | 2.47 ext<br>2.47 sch | 2.245 ext<br>2.24 sch |  |
+| q_tuning | >= 2.2 | 9.982 ext<br>7.896 sch | 11.47 ext<br>9.244 sch | 9.019 ext<br>7.288 sch | 12.54 ext<br>9.395 sch | 10.8 ext<br>8.023 sch |  |
+| q_tuning_f0 | <= 5 % | 1.444 ext<br>1.029 sch | 1.076 ext<br>0.7702 sch | 0.96 ext<br>0.6737 sch | 1.776 ext<br>1.267 sch | 2.545 ext<br>2.051 sch |  |
+| thd | <= -40 dB | -61.75 ext<br>-62.19 sch | -58.33 ext<br>-58.67 sch | -58.99 ext<br>-59.4 sch | -64.14 ext<br>-64.55 sch | -63.93 ext<br>-64.25 sch |  |
+| noise | <= 400 uV | 237.9 ext<br>231.2 sch | 193.6 ext<br>189.3 sch | 224.7 ext<br>218.7 sch | 249.9 ext<br>242 sch | 306.5 ext<br>295.2 sch |  |
+| power | <= 3.3 mW | 3.243 ext<br>3.241 sch |  |  |  |  |  |
+| stability | >= 45 deg | 64.28 ext<br>62.42 sch | 70.35 ext<br>71.91 sch | 65.22 ext<br>65.4 sch | 64.15 ext<br>59.91 sch | 64.44 ext<br>60.39 sch |  |
 | model_f0 | <= 5 % |  |  |  |  |  |  |
-| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -49.23 / 53.55 sch, *missed* |
-| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.01997 sch |
-| return_balance | <= -40 dB | -49.75 sch | -50.91 sch | -53.23 sch | -45.34 sch | -43.57 sch |  |
-| cccii_headroom | >= 50 mV | 139.6 sch | 61.58 sch | 75.28 sch | 199 sch | 204.8 sch |  |
-| ddcc_bandwidth | >= 10 | 20.12 sch | 20.33 sch | 18.6 sch | 22.42 sch | 18.08 sch |  |
-| ddcc_bandwidth_default | >= 15 | 26.8 sch | 26.81 sch | 23.99 sch | 30.65 sch | 23.74 sch |  |
-| ib1_headroom | >= 300 mV | 1150 sch | 1016 sch | 1046 sch | 1243 sch | 1280 sch |  |
-| ib2_headroom | >= 300 mV | 1192 sch | 1052 sch | 1099 sch | 1277 sch | 1326 sch |  |
-| settle | <= 1 mV | 7.632e-05 sch | 0.00248 sch | 4.507e-05 sch | 0.0001594 sch | 3.726e-05 sch |  |
+| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -50.77 / 52.23 ext, *missed* |
+| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.02647 ext, *missed* |
+| return_balance | <= -40 dB | -47.72 ext<br>-47.78 sch | -54.46 ext<br>-49.75 sch | -51.99 ext<br>-50.93 sch | -43.06 ext<br>-43.73 sch | -41.15 ext<br>-42.88 sch |  |
+| cccii_headroom | >= 50 mV | 139.6 sch<br>139.6 sch | 61.58 sch<br>61.58 sch | 75.28 sch<br>75.28 sch | 199 sch<br>199 sch | 204.8 sch<br>204.8 sch |  |
+| ddcc_bandwidth | >= 10 | 14.43 ext<br>22.02 sch | 14.92 ext<br>22.27 sch | 13.4 ext<br>20.12 sch | 16.06 ext<br>24.89 sch | 12.8 ext<br>19.77 sch |  |
+| ddcc_bandwidth_default | >= 15 | 19.26 ext<br>29.32 sch | 19.65 ext<br>29.38 sch | 17.3 ext<br>25.96 sch | 22 ext<br>34.03 sch | 16.87 ext<br>25.96 sch |  |
+| ib1_headroom | >= 300 mV | 1150 ext<br>1150 sch | 1016 ext<br>1016 sch | 1046 ext<br>1046 sch | 1243 ext<br>1243 sch | 1280 ext<br>1280 sch |  |
+| ib2_headroom | >= 300 mV | 1192 ext<br>1192 sch | 1052 ext<br>1052 sch | 1099 ext<br>1099 sch | 1277 ext<br>1277 sch | 1326 ext<br>1326 sch |  |
+| settle | <= 1 mV | 0.003458 ext<br>9.224e-05 sch | 0.06403 ext<br>0.003138 sch | 0.0008111 ext<br>8.241e-05 sch | 0.09505 ext<br>0.0003083 sch | 0.02493 ext<br>0.0001972 sch |  |
 
 Rows that the run could not measure in full, with its reason; their cells above are blank:
 
