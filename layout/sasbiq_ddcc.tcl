@@ -283,27 +283,19 @@ proc draw_sasbiq_ddcc {} {
         A 8 XM1A XM2A y1 y2 sa1 sa2
         B 9.6 XM1B XM2B y3 xs sb1 sb2
     } {
-        set start $x
-        set x [ddcc_group $nfet $w 0.5 1 vss $x [list [list XD${pair}1 {vss vss} vss]]]
-        lappend wells [list $start $x]
-        set x [expr {$x + 1.7}]
-        set start $x
-        set x [ddcc_group $nfet $w 0.5 1 $s1 $x [list [list ${one}_1 [list $s1 d1] $gone]]]
-        lappend wells [list $start $x]
-        set x [expr {$x + 1.7}]
-        set start $x
-        set x [ddcc_group $nfet $w 0.5 1 $s2 $x [list \
-            [list ${two}_1 [list $s2 d2] $gtwo] [list ${two}_2 [list $s2 d2] $gtwo]]]
-        lappend wells [list $start $x]
-        set x [expr {$x + 1.7}]
-        set start $x
-        set x [ddcc_group $nfet $w 0.5 1 $s1 $x [list [list ${one}_2 [list $s1 d1] $gone]]]
-        lappend wells [list $start $x]
-        set x [expr {$x + 1.7}]
-        set start $x
-        set x [ddcc_group $nfet $w 0.5 1 vss $x [list [list XD${pair}2 {vss vss} vss]]]
-        lappend wells [list $start $x]
-        set x [expr {$x + 1.7}]
+        # dummy, A, B B, A, dummy, each compartment on its body net
+        set compartments [list \
+            vss [list [list XD${pair}1 {vss vss} vss]] \
+            $s1 [list [list ${one}_1 [list $s1 d1] $gone]] \
+            $s2 [list [list ${two}_1 [list $s2 d2] $gtwo] [list ${two}_2 [list $s2 d2] $gtwo]] \
+            $s1 [list [list ${one}_2 [list $s1 d1] $gone]] \
+            vss [list [list XD${pair}2 {vss vss} vss]]]
+        foreach {body units} $compartments {
+            set start $x
+            set x [ddcc_group $nfet $w 0.5 1 $body $x $units]
+            lappend wells [list $start $x]
+            set x [expr {$x + 1.7}]
+        }
     }
     ddcc_deep_well $wells $::ddcc_top
     set pair_center [expr {([lindex $wells 0 0] + [lindex $wells end 1]) / 2.0}]
