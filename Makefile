@@ -10,6 +10,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# defined ahead of the rules that take it as a prerequisite, which make expands as it reads them
+GDS := $(foreach cell,sasbiq_ddcc sasbiq_cccii sasbiq_core,build/layout/$(cell).gds)
+
 # CORNER=ss or ff picks the locked cold or hot corner from TEMP
 locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell awk 'BEGIN { print ($(TEMP) < 27) ? "cold" : "hot" }'),hot),$(CORNER))
 
@@ -25,8 +28,6 @@ thd: $(GDS)
 	$(call sim,thd) --at amp=$(AMP) --at freq=$(FREQ)
 
 # the core and its blocks, as GDS in build/layout, one Magic session each
-GDS := $(foreach cell,sasbiq_ddcc sasbiq_cccii sasbiq_core,build/layout/$(cell).gds)
-
 build/layout/%.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	LAYOUT_CELL=$* $(MAGIC) layout/sasbiq_core.tcl </dev/null

@@ -202,9 +202,9 @@ proc draw_sasbiq_core {} {
     write_cell
 }
 
-set target $::env(LAYOUT_CELL)
-file delete -force build/layout/$target.gds
 if {[catch {
+    set target $::env(LAYOUT_CELL)
+    file delete -force build/layout/$target.gds
     source layout/common.tcl
     source layout/sasbiq_passives.tcl
     source layout/sasbiq_ddcc.tcl
