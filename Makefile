@@ -19,7 +19,7 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
+.PHONY: layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split record_signoff datasheet
 
 ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
 	$(call sim,$@)
@@ -51,3 +51,12 @@ crossings: $(GDS)
 
 mismatch_split:
 	$(PYTHON) runs/mismatch_split.py
+
+# the figures of the last whole signoff run, from FROM, into runs/signoff_*.csv
+FROM ?= build/signoff
+record_signoff:
+	$(PYTHON) runs/record_signoff.py --from $(FROM)
+
+# doc/datasheet.md and its plots from the records in runs/, with no simulation
+datasheet:
+	$(PYTHON) -m sasbiq.datasheet

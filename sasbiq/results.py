@@ -15,8 +15,11 @@ END = "<!-- end of results -->"
 
 
 def rows(config):
+    """The [[spec]] rows of config, those of its included limits first."""
+    config = Path(config)
+    include = tomllib.loads(config.read_text()).get("include")
     specs = []
-    for path in (Path(tomllib.loads(config.read_text())["include"]), config):
+    for path in ((Path(include),) if include else ()) + (config,):
         specs += tomllib.loads(path.read_text()).get("spec", [])
     return specs
 
@@ -55,16 +58,23 @@ def view(runs, bench, where):
     return "ext" if "sasbiq_core, extracted by Magic" in cells.read_text() else "sch"
 
 
-def read_values(values_csv, config):
-    """{(row, where): (value, view)} from a run's values.csv and its run folders."""
+def read_rows(values_csv, config):
+    """The lines of a run's values.csv as dicts, with netlist set to ext or sch from its run folders."""
+    values_csv = Path(values_csv)
     benches = {spec["name"]: spec["figure"].split(".")[0] for spec in rows(config)}
-    runs = values_csv.parent
-    values = []
+    found = []
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            tag = view(runs, benches[record["row"]], record["where"])
-            values.append(((record["row"], record["where"]), (float(record["value"]), tag)))
-    return values
+            if record["row"] not in benches:
+                sys.exit(f"results: {values_csv} has row {record['row']}, which {config} does not list")
+            found.append(dict(record, netlist=view(values_csv.parent, benches[record["row"]], record["where"])))
+    return found
+
+
+def read_values(values_csv, config):
+    """[((row, where), (value, view))] from a run's values.csv and its run folders."""
+    return [((record["row"], record["where"]), (float(record["value"]), record["netlist"]))
+            for record in read_rows(values_csv, config)]
 
 
 def cell(spec, values, where):

@@ -1,0 +1,167 @@
+"""Copy the figures of the last whole signoff run into runs/signoff_CONFIG.csv.
+
+    python3 runs/record_signoff.py [--from build/signoff] [CONFIG ...]
+"""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import io
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from sasbiq.results import read_rows, rows as spec_rows, unmeasured  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "runs"))
+from common import tree  # noqa: E402
+
+CONFIGS = ("sasbiq", "sasbiq_core")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+HISTORY = 300
+
+NETLIST = ("ext is the extracted core (sasbiq_core from make layout, parasitics c) with the bias block schematic, "
+           "sch is every cell's schematic, row by row as the cells.spice of each bench's run folder shows")
+
+
+class RecordError(Exception):
+    pass
+
+
+def whole_run(folder):
+    """report.json of a run folder that holds a whole signoff run, or RecordError."""
+    report_path = folder / "report.json"
+    values = folder / "spec" / "values.csv"
+    if not report_path.is_file():
+        raise RecordError(f"{report_path} is missing")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{report_path} is not JSON: {error}") from None
+    if not report.get("verdict"):
+        raise RecordError(f"{report_path} gives no verdict, so the run did not finish")
+    if report["verdict"] == "PARTIAL" or report.get("not_run", ["(no not_run list)"]):
+        skipped = ", ".join(report.get("not_run", [])) or "(no not_run list)"
+        raise RecordError(f"{report_path} is of a partial run (verdict {report['verdict']}, not run: {skipped})")
+    if "spec" not in report.get("checks", {}):
+        raise RecordError(f"{report_path} has no spec check")
+    if not values.is_file():
+        raise RecordError(f"{values} is missing")
+    return report
+
+
+def git(checkout, *arguments):
+    return subprocess.run(["git", "-C", str(checkout), *arguments], capture_output=True, text=True)
+
+
+def run_tree(folder, report):
+    """Which commit the run was of, as far as its input hashes and start time tell."""
+    started = (folder / ".signoff") if (folder / ".signoff").is_file() else folder / "report.json"
+    start = datetime.datetime.fromtimestamp(started.stat().st_mtime, datetime.timezone.utc)
+    tracked = {path: digest for path, digest in report.get("inputs", {}).items() if not path.startswith("build/")}
+    found = git(folder, "rev-parse", "--show-toplevel")
+    if found.returncode or not tracked:
+        return "unknown: the run folder is in no git checkout, or report.json hashes no tracked file"
+    checkout = Path(found.stdout.strip())
+    history = git(checkout, "log", "--first-parent", f"--max-count={HISTORY}", "--format=%h %ct", "HEAD")
+    if history.returncode:
+        return f"unknown: git log failed in the checkout that ran it ({history.stderr.strip()})"
+
+    digests = {}
+
+    def matches(commit):
+        listing = git(checkout, "ls-tree", commit, "--", *tracked)
+        blobs = {line.split("\t")[1]: line.split()[2] for line in listing.stdout.splitlines()}
+        for path, digest in tracked.items():
+            if path not in blobs:
+                return False
+            if blobs[path] not in digests:
+                content = subprocess.run(["git", "-C", str(checkout), "cat-file", "blob", blobs[path]],
+                                         capture_output=True, check=True).stdout
+                digests[blobs[path]] = hashlib.sha256(content).hexdigest()
+            if digests[blobs[path]] != digest:
+                return False
+        return True
+
+    # the newest commit made before the run began, then back while the files stay the same
+    commits = [line.split() for line in history.stdout.splitlines()]
+    before = [commit for commit, when in commits if int(when) <= start.timestamp()]
+    newest = next((commit for commit in before if matches(commit)), None)
+    if newest is None:
+        return (f"unknown: no commit of the checkout made before the run began ({start:%Y-%m-%d %H:%M} UTC) "
+                f"has every file that report.json hashes")
+    oldest = newest
+    for commit in before[before.index(newest) + 1:]:
+        if not matches(commit):
+            break
+        oldest = commit
+    same = f", as do those of every commit back to {oldest}" if oldest != newest else ""
+    return (f"{newest}, the newest commit made before the run began ({start:%Y-%m-%d %H:%M} UTC) whose files match "
+            f"every input hash in report.json{same}. report.json hashes the GDS that make layout drew, "
+            f"not the layout scripts")
+
+
+def record(name, source, config, command):
+    folder = source / name
+    report = whole_run(folder)
+    values = folder / "spec" / "values.csv"
+    rows = read_rows(values, config)
+    # report.json lists the configuration's own checks among its items, such as its corners
+    names = [spec["name"] for spec in spec_rows(config)]
+    missing = {row: reason for row, reason in unmeasured(folder / "report.json", {row["row"] for row in rows}).items()
+               if row in names}
+    written = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
+
+    text = io.StringIO()
+    text.write(f"# Figures of the last whole signoff run of {config}\n")
+    text.write(f"# written by: make record_signoff ({command})\n")
+    text.write(f"# command: signoff run {config}\n")
+    text.write(f"# tree: {run_tree(folder, report)}\n")
+    text.write(f"# verdict: {report['verdict']}, report.json of {written:%Y-%m-%d %H:%M} UTC, "
+               f"recorded on the tree {tree()}\n")
+    text.write(f"# netlist: {NETLIST}\n")
+    for row, reason in missing.items():
+        text.write(f"# not measured: {row}, {reason}\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for row in rows:
+        writer.writerow([row[column] for column in COLUMNS])
+    return text.getvalue()
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 runs/record_signoff.py", description=__doc__.splitlines()[0])
+    parser.add_argument("configs", nargs="*", metavar="CONFIG", help="sasbiq, sasbiq_core or both (the default)")
+    parser.add_argument("--from", dest="source", type=Path, default=Path("build/signoff"),
+                        help="the folder that holds the run folders of signoff run")
+    parser.add_argument("--runs", type=Path, default=ROOT / "runs", help="where the records go")
+    args = parser.parse_args()
+    configs = args.configs or CONFIGS
+    for name in configs:
+        if name not in CONFIGS:
+            parser.error(f"{name} is not one of {', '.join(CONFIGS)}")
+    source, runs = args.source.resolve(), args.runs.resolve()
+    os.chdir(ROOT)
+
+    command = " ".join(["python3 runs/record_signoff.py", *sys.argv[1:]])
+    records = {}
+    for name in configs:
+        try:
+            records[name] = record(name, source, f"signoff/{name}.toml", command)
+        except RecordError as error:
+            print(f"record_signoff: {name}: {error}; nothing is recorded", file=sys.stderr)
+            return 1
+    for name, text in records.items():
+        path = runs / f"signoff_{name}.csv"
+        path.write_text(text)
+        print(f"record_signoff: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

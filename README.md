@@ -127,7 +127,7 @@ On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice, Magic and signo
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
     PATH=$PWD/.venv/bin:$PATH make test
 
-The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), and its plots from the records in runs/ alone, and `make record_signoff` copies the figures of the last whole `make signoff` into the two records that it reads (runs/signoff_sasbiq.csv and runs/signoff_sasbiq_core.csv). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
 
 ## Tools
 
@@ -151,4 +151,4 @@ CI (.ci/run) installs what is missing, builds a virtual environment from require
     tests/        pytest, cases/ (own inputs), fixtures/ (outside data), faults/ (patches)
     signoff/      sasbiq.toml, sasbiq_core.toml (the drawn cells), the locked sasbiq.limits.toml, pending
     runs/         scripts for runs outside CI and the records they write, each naming its command and tree
-    doc/          design review, supply budget, design notes and the layout plot
+    doc/          datasheet, design review, supply budget, design notes and the plots
