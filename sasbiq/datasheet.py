@@ -318,13 +318,15 @@ def plot_thd(record, path, problems):
     series = {}
     for row in record.rows:
         if row["status"] == "ok":
-            series.setdefault(row["freq_hz"], []).append((row["amp_vpp"] * 1000, row["thd_db"]))
-    for index, (frequency, points) in enumerate(sorted(series.items())):
-        axis.plot(*zip(*sorted(points)), "o-", label=f"{frequency / 1e6:.3g} MHz", color=f"C{index}")
+            series.setdefault((row["corner"], row["freq_hz"]), []).append((row["amp_vpp"] * 1000, row["thd_db"]))
+    corners = sorted({corner for corner, _ in series}, key=CORNERS.index)
+    for index, ((corner, frequency), points) in enumerate(sorted(series.items())):
+        label = f"{frequency / 1e6:.3g} MHz" + (f", {corner}" if len(corners) > 1 else "")
+        axis.plot(*zip(*sorted(points)), "o-", label=label, color=f"C{index}")
     axis.axhline(-40, color="k", linestyle=":", linewidth=1, label="-40 dB at 200 mVpp and 1 MHz")
     axis.set_xlabel("input amplitude (mVpp)")
     axis.set_ylabel("lp THD (dB)")
-    axis.set_title(f"Low-pass THD at tt, IB1 = {DEFAULT_IB1:g} uA, IB2 = {DEFAULT_IB2:g} uA")
+    axis.set_title(f"Low-pass THD at {', '.join(corners)}, IB1 = {DEFAULT_IB1:g} uA, IB2 = {DEFAULT_IB2:g} uA")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()
