@@ -86,11 +86,12 @@ def read_record(path, label, columns, keys=(), figures=()):
     for line in lines[1:]:
         if not line.startswith("#"):
             break
-        found = NOTE_LINE.fullmatch(line.rstrip())
-        if not found:
+        if not line.startswith("# ") or not line[2:].strip():
             raise DatasheetError(f"{label}:{number_of_comments + 1}: cannot read comment line {line!r}, "
-                                 f"which should read '# key: text'")
-        notes.setdefault(found[1], []).append(found[2])
+                                 f"which should begin with '# ' and say something")
+        found = NOTE_LINE.fullmatch(line.rstrip())
+        if found:
+            notes.setdefault(found[1], []).append(found[2])
         number_of_comments += 1
     needed = NEEDED_NOTES + (("model",) if any(name.startswith("model_") for name in columns) else ())
     missing = [key for key in needed if key not in notes]
@@ -137,6 +138,8 @@ def read_status(row, keys, figures, where):
             continue
         if failed and name in figures:
             raise DatasheetError(f"{where}: a failed row leaves {name} empty, not {text!r}")
+        if not text:
+            raise DatasheetError(f"{where}: {name} is empty on a row whose status is ok")
         if name == "corner":
             if text not in CORNERS:
                 raise DatasheetError(f"{where}: {text!r} is not a locked corner")

@@ -108,7 +108,9 @@ def test_missing_record_fails(runs, tmp_path, capsys):
     ("responses.csv", "tt,100000,", "tt,1e5x,"),
     ("thd_amplitude.csv", ",ok\n", ",fine\n"),
     ("signoff_sasbiq.csv", "f0,tt,10.0,MHz,ext", "f0,tt,10.0,MHz,extracted"),
-    ("mismatch_tt.csv", "# tree: none\n", "# tree none\n"),
+    ("mismatch_tt.csv", "# tree: none\n", "# three: none\n"),
+    ("thd_amplitude.csv", "# command: none", "#command: none"),
+    ("f0_ib1.csv", "2.0000,10.2000,1.9400,ok", "2.0000,,1.9400,ok"),
     ("q_ib2.csv", "ff_hot,80,25,", "ff_hot,80,40,"),
     ("signoff_sasbiq_core.csv", "row,where,value,unit,netlist", "row,where,value,netlist"),
 ])
