@@ -292,7 +292,7 @@ def plot_responses(record, path, problems):
         for corner, points in by_corner(record, "freq_hz", column).items():
             axis.semilogx(*zip(*points), label=corner, **corner_style(corner))
         axis.set_ylabel(f"{name} (dB)")
-        axis.set_ylim(-60, 20)
+        axis.set_ylim(-80, 10)
         axis.grid(True, which="both", alpha=0.3)
     axes[1].legend(ncol=5, fontsize=8, loc="lower center")
     axes[-1].set_xlabel("frequency (Hz)")
