@@ -13,9 +13,11 @@ Rbias bias 0 10meg
 Vy drive 0 DC {vdd/2} AC 0
 Ry drive y 1k
 
-* X, Z+ and Z- held at vcm
+* X and Z- held at vcm, whose source resistance their balanced currents leave
+* quiet, as in the filter. Z+ returns to mid, because its current through the
+* 50 Ohm would move X and read as an Rx some 13 % high.
 Vx x vcm DC 0 AC 0
-Vzp zp vcm DC 0 AC 0
+Vzp zp mid DC 0 AC 0
 Vzn zn vcm DC 0 AC 0
 
 * core wiring on X and the Z nets, kept here because a drawn core drops its own estimates
