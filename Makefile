@@ -19,7 +19,7 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
+.PHONY: params model layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
 
 ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
 	$(call sim,$@)
@@ -37,6 +37,14 @@ layout: $(GDS)
 # the layout plot of the README, from the GDS that make layout wrote
 layout_plot:
 	$(PYTHON_EXE) layout/plot.py build/layout/sasbiq_core.gds doc/img/sasbiq_core.png
+
+# the model's block parameters at every locked corner, into runs/params
+params: $(GDS)
+	$(PYTHON) runs/params.py -j 3
+
+# f0, Q, noise and error budget from runs/params, with no transistor run
+model:
+	$(PYTHON) -m sasbiq.model --corner $(locked_corner) --ib1 $(IB1) --ib2 $(IB2)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -34,10 +34,7 @@ CCCII1_RATIO = 1.0
 CCCII2_RATIO = 1.0
 
 # test board: next-stage loads and the input's source resistance
-BOARD_LP_F = 0.5e-12
-BOARD_BP_F = 0.5e-12
-BOARD_HP_F = 0.25e-12
-BOARD_SOURCE_OHM = 1e3
+BOARD = {"lp_f": 0.5e-12, "bp_f": 0.5e-12, "hp_f": 0.25e-12, "source_ohm": 1e3}
 
 CCCII_KEYS = ("rx_ohm", "beta_p", "beta_n", "gx_phase", "zp_phase", "zn_phase", "cy_f", "gzp_s", "czp_f",
               "gzn_s", "czn_f")
@@ -216,9 +213,10 @@ def conveyor_noise(record, name, current, freq):
 class Filter:
     """Small-signal filter from a parameter record, at IB1 and IB2."""
 
-    def __init__(self, record, ib1=DEFAULT_IB1, ib2=DEFAULT_IB2):
+    def __init__(self, record, ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, board=BOARD):
         check_bias(ib1, ib2)
         self.record = record
+        self.board = board
         self.ib1 = ib1
         self.ib2 = ib2
         passives = record["passives"]
@@ -240,14 +238,14 @@ class Filter:
         self.rx2 = self.cccii2["rx_ohm"]
 
         # node capacitance and conductance that add to C1, C2 and R2
-        self.c_bp = (BOARD_BP_F + wiring["bp"] + ddcc["czp_f"] + self.cccii1["cy_f"] + self.cccii2["cy_f"])
+        self.c_bp = (board["bp_f"] + wiring["bp"] + ddcc["czp_f"] + self.cccii1["cy_f"] + self.cccii2["cy_f"])
         self.g_bp = ddcc["gzp_s"]
-        self.c_lp = BOARD_LP_F + wiring["lp"] + self.cccii1["czp_f"] + ddcc["cy2_f"]
+        self.c_lp = board["lp_f"] + wiring["lp"] + self.cccii1["czp_f"] + ddcc["cy2_f"]
         self.g_lp = self.cccii1["gzp_s"]
         self.c_qn = wiring["qn"] + self.cccii2["czn_f"] + ddcc["cy3_f"]
         self.g_qn = self.cccii2["gzn_s"]
         self.c_x = wiring["x"]
-        self.c_hp = BOARD_HP_F + wiring["hp"]
+        self.c_hp = board["hp_f"] + wiring["hp"]
 
         # conveyor gains, the phase at 10 MHz taken as a delay
         self.gains = {
@@ -335,7 +333,7 @@ class Filter:
             "CCCII2": cccii2 * qn_path * through_x,
             "R1": np.abs(zp) ** 2 * four_kt / self.r1 * to_bp,
             "R2": four_kt / self.r2 * qn_path * through_x,
-            "board source": four_kt * BOARD_SOURCE_OHM * np.abs(self.gain("y1", freq)) ** 2 * through_x,
+            "board source": four_kt * self.board["source_ohm"] * np.abs(self.gain("y1", freq)) ** 2 * through_x,
         }
 
     def noise_density(self, freq):
@@ -476,7 +474,7 @@ def report(corner, ib1, ib2, folder=PARAMS):
         f"Q = {q:.4f} (ideal equations {model.ideal_q():.4f})",
         f"band-pass peak = {peak_db:.3f} dB",
         f"band-pass output noise, 1 kHz to 100 MHz = {noise * 1e6:.1f} uVrms",
-        f"Rx1 = {model.rx1:.1f} Ohm, Rx2 = {model.rx2:.1f} Ohm, k1 = {model.cccii1['k']:.4g} A/V^2 per A, "
+        f"Rx1 = {model.rx1:.1f} Ohm, Rx2 = {model.rx2:.1f} Ohm, k1 = {model.cccii1['k']:.4g} S^2/A, "
         f"R1 = {model.r1:.1f} Ohm, R2 = {model.r2:.1f} Ohm, C1 = {model.c1 * 1e12:.3f} pF, "
         f"C2 = {model.c2 * 1e12:.3f} pF",
         f"added to C1 {model.c_bp * 1e15:.0f} fF, to C2 {model.c_lp * 1e15:.0f} fF",
