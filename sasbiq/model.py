@@ -417,35 +417,47 @@ def shifts(base, other, ib1, ib2):
     return moved
 
 
+def corner_shifts(ib1, ib2, folder):
+    records = {name: load_params(name, folder) for name in CORNERS}
+    return {name: shifts(records["tt"], records[name], ib1, ib2) for name in CORNERS}
+
+
+def spread(moved, index):
+    """The corners of the highest and the lowest figure, and ln of their ratio."""
+    totals = {name: moved[name]["total"][index] for name in CORNERS}
+    high = max(totals, key=totals.get)
+    low = min(totals, key=totals.get)
+    return high, low, totals[high] - totals[low]
+
+
 def error_budget(corner, ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, folder=PARAMS):
     """Each term's share of the f0 and Q spread over the locked corners, and its shift at corner."""
-    records = {name: load_params(name, folder) for name in CORNERS}
-    moved = {name: shifts(records["tt"], records[name], ib1, ib2) for name in CORNERS}
+    if corner not in CORNERS:
+        raise ModelError(f"unknown corner {corner!r}, the locked corners are {', '.join(CORNERS)}")
+    moved = corner_shifts(ib1, ib2, folder)
+    f0_high, f0_low, f0_spread = spread(moved, 0)
+    q_high, q_low, q_spread = spread(moved, 1)
 
-    def spread(index):
-        totals = {name: moved[name]["total"][index] for name in CORNERS}
-        high = max(totals, key=totals.get)
-        low = min(totals, key=totals.get)
-        return high, low, totals[high] - totals[low]
+    def part(term, name, index):
+        if term == "interaction":
+            return moved[name]["total"][index] - sum(moved[name][other][index] for other in TERMS)
+        return moved[name][term][index]
 
-    f0_high, f0_low, f0_spread = spread(0)
-    q_high, q_low, q_spread = spread(1)
-    budget = []
-    for term in list(TERMS) + ["interaction"]:
-        def part(name, index):
-            if term == "interaction":
-                return moved[name]["total"][index] - sum(moved[name][other][index] for other in TERMS)
-            return moved[name][term][index]
-        budget.append({
-            "term": term,
-            "f0_pct": 100 * (part(f0_high, 0) - part(f0_low, 0)) / f0_spread,
-            "q_pct": 100 * (part(q_high, 1) - part(q_low, 1)) / q_spread,
-            "f0_shift_pct": 100 * math.expm1(part(corner, 0)),
-            "q_shift_pct": 100 * math.expm1(part(corner, 1)),
-        })
-    spread_text = {"f0": (f0_low, f0_high, 100 * math.expm1(f0_spread)),
-                   "q": (q_low, q_high, 100 * math.expm1(q_spread))}
-    return budget, spread_text
+    return [{
+        "term": term,
+        "f0_pct": 100 * (part(term, f0_high, 0) - part(term, f0_low, 0)) / f0_spread,
+        "q_pct": 100 * (part(term, q_high, 1) - part(term, q_low, 1)) / q_spread,
+        "f0_shift_pct": 100 * math.expm1(part(term, corner, 0)),
+        "q_shift_pct": 100 * math.expm1(part(term, corner, 1)),
+    } for term in list(TERMS) + ["interaction"]]
+
+
+def spread_text(ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, folder=PARAMS):
+    moved = corner_shifts(ib1, ib2, folder)
+    f0_high, f0_low, f0_spread = spread(moved, 0)
+    q_high, q_low, q_spread = spread(moved, 1)
+    return (f"f0 spreads {100 * math.expm1(f0_spread):.1f} % from {f0_low} to {f0_high}, "
+            f"Q {100 * math.expm1(q_spread):.1f} % from {q_low} to {q_high}")
 
 
 # make model
@@ -466,7 +478,7 @@ def report(corner, ib1, ib2, folder=PARAMS):
     model = Filter(record, ib1, ib2)
     f0, q, peak_db = model.f0_q()
     noise, parts = model.noise_rms()
-    budget, spread = error_budget(corner, ib1, ib2, folder)
+    budget = error_budget(corner, ib1, ib2, folder)
     lines = [
         f"sasbiq model at {corner}, IB1 = {ib1 * 1e6:.4g} uA, IB2 = {ib2 * 1e6:.4g} uA, "
         f"from {Path(folder) / (corner + '.json')} (tree {record.get('tree', 'unknown')})",
@@ -484,8 +496,7 @@ def report(corner, ib1, ib2, folder=PARAMS):
     lines += [f"  {name:<22} {math.sqrt(power) * 1e6:7.1f}" for name, power in parts.items()]
     lines += [
         "",
-        f"error budget: f0 spreads {spread['f0'][2]:.1f} % from {spread['f0'][0]} to {spread['f0'][1]}, "
-        f"Q {spread['q'][2]:.1f} % from {spread['q'][0]} to {spread['q'][1]}",
+        f"error budget over the locked corners: {spread_text(ib1, ib2, folder)}",
         f"  {'term':<36} {'f0 share %':>10} {'Q share %':>10} {'f0 at ' + corner + ' %':>16} "
         f"{'Q at ' + corner + ' %':>16}",
     ]

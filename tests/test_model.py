@@ -138,3 +138,20 @@ def test_noise_adds_up_from_its_parts():
 
     # every part falls far below f0, as the band-pass gain does
     assert all(power[0] < power[25] for power in parts.values())
+
+
+def test_error_budget_gives_the_spread_to_the_term_that_moves(tmp_path):
+    scale = {"tt": 1.0, "ss_cold": 1.12, "ss_hot": 1.1, "ff_cold": 0.88, "ff_hot": 0.9}
+    for corner in model.CORNERS:
+        record = ideal_record()
+        record["corner"] = corner
+        record["passives"]["c_unit_f"] *= scale[corner]
+        (tmp_path / f"{corner}.json").write_text(json.dumps(record))
+    budget = {row["term"]: row for row in model.error_budget("ss_cold", folder=tmp_path)}
+    assert budget["MIM capacitance"]["f0_pct"] == pytest.approx(100, abs=0.5)
+    assert budget["res_high_po sheet"]["f0_pct"] == pytest.approx(0, abs=0.5)
+    assert sum(row["f0_pct"] for row in budget.values()) == pytest.approx(100, abs=1e-6)
+
+    # f0 goes as 1/sqrt(C1 C2), with the board's 0.5 pF beside each
+    expected = math.sqrt((10 + 0.5) * (40 + 0.5) / ((11.2 + 0.5) * (44.8 + 0.5))) - 1
+    assert budget["MIM capacitance"]["f0_shift_pct"] == pytest.approx(100 * expected, abs=0.05)
