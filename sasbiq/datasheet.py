@@ -420,13 +420,17 @@ def model_tables(model, records, problems):
     """The model's figures beside the transistors' at the default biases, and its error budget."""
     signoff, sweep = records["signoff_sasbiq"], records["q_ib2"]
     transistors = {(row["row"], row["where"]): row["value"] for row in signoff.rows}
+    bias = (DEFAULT_IB1 / 1e6, DEFAULT_IB2 / 1e6)
+    try:
+        predicted = {corner: model.predict(corner, *bias) for corner in CORNERS}
+        params = {corner: model.load_params(corner) for corner in CORNERS}
+        budgets = {corner: model.error_budget(corner, *bias) for corner in CORNERS}
+    except ValueError as error:
+        raise DatasheetError(f"sasbiq.model: {error}") from None
+
     lines = ["| corner | f0 model (MHz) | f0 transistors (MHz) | f0 error (%) | Q model | Q transistors | "
              "noise model (uV) | noise transistors (uV) |", "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        try:
-            predicted = model.predict(corner, DEFAULT_IB1 / 1e6, DEFAULT_IB2 / 1e6)
-        except ValueError as error:
-            raise DatasheetError(f"sasbiq.model cannot predict {corner}: {error}") from None
         f0 = transistors.get(("f0", corner))
         noise = transistors.get(("noise", corner))
         default = [row for row in sweep.rows if row["corner"] == corner and row["ib1_ua"] == DEFAULT_IB1
@@ -437,17 +441,38 @@ def model_tables(model, records, problems):
             if value is None:
                 problems.append(f"{label} has no transistor figure of {name} at {corner}, "
                                 f"which the model table needs")
-        error = f"{100 * (predicted['f0_mhz'] - f0) / f0:+.2f}" if f0 else ""
-        lines.append(f"| {corner} | {predicted['f0_mhz']:.4g} | {figure(f0)} | {error} | {predicted['q']:.3g} | "
-                     f"{figure(q)} | {predicted['noise_uv']:.4g} | {figure(noise)} |")
+        figures = predicted[corner]
+        error = f"{100 * (figures['f0_mhz'] - f0) / f0:+.2f}" if f0 else ""
+        lines.append(f"| {corner} | {figures['f0_mhz']:.4g} | {figure(f0)} | {error} | {figures['q']:.3g} | "
+                     f"{figure(q)} | {figures['noise_uv']:.4g} | {figure(noise)} |")
 
-    try:
-        budget = model.error_budget("tt", DEFAULT_IB1 / 1e6, DEFAULT_IB2 / 1e6)
-    except ValueError as error:
-        raise DatasheetError(f"sasbiq.model cannot give the error budget: {error}") from None
-    budget_lines = ["| term | share of the f0 spread (%) | share of the Q spread (%) |", "|---|---|---|"]
-    budget_lines += [f"| {term['term']} | {term['f0_pct']:.3g} | {term['q_pct']:.3g} |" for term in budget]
-    return lines, budget_lines
+    # where the block parameters come from, once when every corner agrees
+    origins = {(record["generated"], record["command"], record["tree"], record["netlist"])
+               for record in params.values()}
+    if len(origins) == 1:
+        generated, command, tree, netlist = origins.pop()
+        origin = (f"The block parameters of every corner were written {generated}, which ran `{command}` on the "
+                  f"tree {tree}. Their netlist: {netlist}.")
+    else:
+        origin = "The block parameters were written as follows: " + "; ".join(
+            f"{corner} {record['generated']}, `{record['command']}` on the tree {record['tree']}, "
+            f"netlist {record['netlist']}" for corner, record in params.items()) + "."
+
+    # error budget: shares from tt, and each term's own shift from tt at every other corner
+    others = [corner for corner in CORNERS if corner != "tt"]
+    budget_lines = []
+    for key, name in (("f0", "f0"), ("q", "Q")):
+        budget_lines += [f"| term | share of the {name} spread (%) | "
+                         + " | ".join(f"{name} shift at {corner} (%)" for corner in others) + " |",
+                         "|---|---|" + "---|" * len(others)]
+        for index, term in enumerate(budgets["tt"]):
+            shifts = [budgets[corner][index][f"{key}_shift_pct"] for corner in others]
+            budget_lines.append(f"| {term['term']} | {term[key + '_pct']:.3g} | "
+                                + " | ".join(f"{shift:+.2f}" for shift in shifts) + " |")
+        budget_lines.append("")
+    spreads = {key: max(figures[key] for figures in predicted.values())
+               / min(figures[key] for figures in predicted.values()) - 1 for key in ("f0_mhz", "q")}
+    return lines, origin, budget_lines, spreads
 
 
 def link(path, document):
@@ -482,7 +507,7 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
         raise DatasheetError(f"{layout_plot} is not a PNG file")
     limits = tomllib.loads(Path(config).read_text())["include"]
     problems = []
-    model_lines, budget_lines = model_tables(model, records, problems)
+    model_lines, origin, budget_lines, spreads = model_tables(model, records, problems)
     signoff, core, mismatch = records["signoff_sasbiq"], records["signoff_sasbiq_core"], records["mismatch_tt"]
 
     # plots
@@ -554,13 +579,18 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
     # model
     text += ["## Model", "",
              "The Python model (sasbiq.model) predicts f0, Q and the band-pass noise from block parameters that "
-             "`make params` records for each corner in runs/params/CORNER.json, with no filter simulation. Its "
-             f"figures at IB1 = {DEFAULT_IB1:g} uA and IB2 = {DEFAULT_IB2:g} uA are given beside the transistors'. "
-             f"The transistors' f0 and noise are the sign-off's, from {signoff.source}, and their Q is that of "
-             f"{records['q_ib2'].source} at the same biases.", "", *model_lines, "",
-             "The error budget shares the spread of f0 and of Q over the locked corners among the model's terms, "
-             f"at IB1 = {DEFAULT_IB1:g} uA and IB2 = {DEFAULT_IB2:g} uA about tt. Every figure in it is the model's.",
-             "", *budget_lines, ""]
+             "`make params` records for each corner in runs/params/CORNER.json, with no filter simulation. "
+             f"{origin} Below, the model's figures at IB1 = {DEFAULT_IB1:g} uA and IB2 = {DEFAULT_IB2:g} uA "
+             "stand beside the transistors'. The transistors' f0 and noise are the sign-off's, from "
+             f"{signoff.source}, and their Q is that of {records['q_ib2'].source} at the same biases.", "",
+             *model_lines, "",
+             f"The model puts the spread of f0 over the locked corners at {100 * spreads['f0_mhz']:.1f} % and "
+             f"that of Q at {100 * spreads['q']:.1f} % (greatest over least) at the default biases. The error "
+             "budget moves each of the model's terms alone from its tt value to that of a corner. A term's share "
+             "is the part of the spread between the corners of greatest and least f0 (or Q) that it makes, and "
+             "its shift is how far it moves f0 (or Q) from tt at each corner. The interaction is what the terms "
+             "make together beyond the sum of their own shifts. Every figure in the budget is the model's.", "",
+             *budget_lines]
 
     document.parent.mkdir(parents=True, exist_ok=True)
     document.write_text("\n".join(text))

@@ -26,9 +26,13 @@ class StandInModel:
         assert (ib1, ib2) == (80e-6, 40e-6)
         return {"f0_mhz": 11.0 if corner == "tt" else 9.0, "q": 2.2, "noise_uv": 250.0}
 
+    def load_params(self, corner):
+        return {"generated": "by hand for the tests", "command": "none", "tree": "none", "netlist": "none"}
+
     def error_budget(self, corner, ib1, ib2):
-        return [{"term": "C1 and C2 area", "f0_pct": 55.0, "q_pct": 5.0},
-                {"term": "R1 sheet", "f0_pct": 40.0, "q_pct": 12.0}]
+        shift = {"tt": 0.0, "ss_cold": -4.0, "ss_hot": -3.0, "ff_cold": 5.0, "ff_hot": 2.0}[corner]
+        return [{"term": "C1 and C2 area", "f0_pct": 55.0, "q_pct": 5.0, "f0_shift_pct": shift, "q_shift_pct": 0.5},
+                {"term": "R1 sheet", "f0_pct": 40.0, "q_pct": 12.0, "f0_shift_pct": shift / 2, "q_shift_pct": 1.0}]
 
 
 @pytest.fixture
@@ -70,7 +74,11 @@ def test_stand_ins_make_a_datasheet(runs, tmp_path):
     model = text.split("## Model")[1]
     assert row_of(model, "tt") == ["tt", "11", "10", "+10.00", "2.2", "2", "250", "240"]
     assert row_of(model, "ff_cold")[1:4] == ["9", "12", "-25.00"]
-    assert row_of(model, "R1 sheet") == ["R1 sheet", "40", "12"]
+    assert row_of(model, "R1 sheet") == ["R1 sheet", "40", "-2.00", "-1.50", "+2.50", "+1.00"]
+    assert row_of(model.split("share of the Q spread")[1], "R1 sheet") == \
+        ["R1 sheet", "12", "+1.00", "+1.00", "+1.00", "+1.00"]
+    # 11 MHz at tt over 9 MHz at the other corners
+    assert "spread of f0 over the locked corners at 22.2 %" in model
 
 
 def test_spread_of_unequal_values_in_both_orders(runs, tmp_path):
@@ -169,3 +177,14 @@ def test_layout_plot_must_exist(runs, tmp_path, capsys):
                "--layout-plot", str(tmp_path / "none.png")]
     assert datasheet.main(options, model=StandInModel()) == 1
     assert "none.png is missing" in capsys.readouterr().err
+
+
+def test_model_error_fails(runs, tmp_path, capsys):
+    class MissingParams(StandInModel):
+        def load_params(self, corner):
+            raise ValueError(f"runs/params/{corner}.json is missing; make params writes it")
+
+    options = ["--runs", str(runs), "--out", str(tmp_path / "datasheet.md"), "--images", str(tmp_path)]
+    assert datasheet.main(options, model=MissingParams()) == 1
+    assert "sasbiq.model: runs/params/tt.json is missing" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
