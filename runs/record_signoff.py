@@ -60,17 +60,17 @@ def git(checkout, *arguments):
 
 
 def run_tree(folder, report):
-    """Which commit the run was of, as far as its input hashes and start time tell."""
+    """Which commit the run was of, and how that is known, as far as its input hashes and start time tell."""
     started = (folder / ".signoff") if (folder / ".signoff").is_file() else folder / "report.json"
     start = datetime.datetime.fromtimestamp(started.stat().st_mtime, datetime.timezone.utc)
     tracked = {path: digest for path, digest in report.get("inputs", {}).items() if not path.startswith("build/")}
     found = git(folder, "rev-parse", "--show-toplevel")
     if found.returncode or not tracked:
-        return "unknown: the run folder is in no git checkout, or report.json hashes no tracked file"
+        return "unknown", "the run folder is in no git checkout, or report.json hashes no tracked file"
     checkout = Path(found.stdout.strip())
     history = git(checkout, "log", "--first-parent", f"--max-count={HISTORY}", "--format=%h %ct", "HEAD")
     if history.returncode:
-        return f"unknown: git log failed in the checkout that ran it ({history.stderr.strip()})"
+        return "unknown", f"git log failed in the checkout that ran it ({history.stderr.strip()})"
 
     digests = {}
 
@@ -93,17 +93,17 @@ def run_tree(folder, report):
     before = [commit for commit, when in commits if int(when) <= start.timestamp()]
     newest = next((commit for commit in before if matches(commit)), None)
     if newest is None:
-        return (f"unknown: no commit of the checkout made before the run began ({start:%Y-%m-%d %H:%M} UTC) "
-                f"has every file that report.json hashes")
+        return "unknown", (f"no commit of the checkout made before the run began ({start:%Y-%m-%d %H:%M} UTC) "
+                           f"has every file that report.json hashes")
     oldest = newest
     for commit in before[before.index(newest) + 1:]:
         if not matches(commit):
             break
         oldest = commit
-    same = f", as do those of every commit back to {oldest}" if oldest != newest else ""
-    return (f"{newest}, the newest commit made before the run began ({start:%Y-%m-%d %H:%M} UTC) whose files match "
-            f"every input hash in report.json{same}. report.json hashes the GDS that make layout drew, "
-            f"not the layout scripts")
+    same = f", and so do those of every commit back to {oldest}" if oldest != newest else ""
+    return newest, (f"the newest commit made before the run began ({start:%Y-%m-%d %H:%M} UTC) whose files match "
+                    f"every input hash in report.json{same}. report.json hashes the GDS that make layout drew, "
+                    f"not the layout scripts")
 
 
 def record(name, source, config, command):
@@ -121,7 +121,9 @@ def record(name, source, config, command):
     text.write(f"# Figures of the last whole signoff run of {config}\n")
     text.write(f"# written by: make record_signoff ({command})\n")
     text.write(f"# command: signoff run {config}\n")
-    text.write(f"# tree: {run_tree(folder, report)}\n")
+    commit, basis = run_tree(folder, report)
+    text.write(f"# tree: {commit}\n")
+    text.write(f"# tree check: {basis}\n")
     text.write(f"# verdict: {report['verdict']}, report.json of {written:%Y-%m-%d %H:%M} UTC, "
                f"recorded on the tree {tree()}\n")
     text.write(f"# netlist: {NETLIST}\n")

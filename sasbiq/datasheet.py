@@ -14,7 +14,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.ticker import MaxNLocator  # noqa: E402
+from matplotlib.ticker import MaxNLocator, NullLocator  # noqa: E402
 
 from .results import CORNERS, holds, limit, rows as spec_rows  # noqa: E402
 
@@ -185,6 +185,11 @@ def figure(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def signed(value):
+    text = f"{value:+.2f}"
+    return "0.00" if text in ("+0.00", "-0.00") else text
+
+
 def bare_limit(spec):
     return limit(dict(spec, unit=""))
 
@@ -301,16 +306,34 @@ def plot_responses(record, path, problems):
     save(fig, path, problems)
 
 
+def log_ticks(low, high):
+    """Round tick values between low and high, about eight of them, for a logarithmic axis."""
+    for steps in ((1, 1.5, 2, 3, 4, 5, 6, 8), (1, 2, 3, 5), (1, 2, 5), (1,)):
+        ticks = [step * 10.0 ** decade for decade in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)
+                 for step in steps if low <= step * 10.0 ** decade <= high]
+        if len(ticks) <= 9:
+            break
+    return ticks, [f"{tick:g}" for tick in ticks]
+
+
 def plot_tuning(record, path, x, y, xlabel, ylabel, title, problems):
     fig, axis = plt.subplots(figsize=(7, 4.5))
     for corner, points in by_corner(record, x, y).items():
         axis.plot(*zip(*points), "o-", label=f"{corner}, transistors", markersize=4, **corner_style(corner))
     for corner, points in by_corner(record, x, f"model_{y}").items():
         axis.plot(*zip(*points), "--", label=f"{corner}, model", color=corner_style(corner)["color"], linewidth=1)
+    # both axes logarithmic, so that a power law reads as a line
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    steps = sorted({row[x] for row in record.rows if row[x] is not None})
+    axis.set_xticks(steps, [f"{step:g}" for step in steps])
+    axis.xaxis.set_minor_locator(NullLocator())
+    axis.set_yticks(*log_ticks(*axis.get_ylim()))
+    axis.yaxis.set_minor_locator(NullLocator())
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
     axis.set_title(title)
-    axis.grid(True, alpha=0.3)
+    axis.grid(True, which="both", alpha=0.3)
     axis.legend(ncol=2, fontsize=7)
     fig.tight_layout()
     save(fig, path, problems)
@@ -442,7 +465,7 @@ def model_tables(model, records, problems):
                 problems.append(f"{label} has no transistor figure of {name} at {corner}, "
                                 f"which the model table needs")
         figures = predicted[corner]
-        error = f"{100 * (figures['f0_mhz'] - f0) / f0:+.2f}" if f0 else ""
+        error = signed(100 * (figures["f0_mhz"] - f0) / f0) if f0 else ""
         lines.append(f"| {corner} | {figures['f0_mhz']:.4g} | {figure(f0)} | {error} | {figures['q']:.3g} | "
                      f"{figure(q)} | {figures['noise_uv']:.4g} | {figure(noise)} |")
 
@@ -468,7 +491,7 @@ def model_tables(model, records, problems):
         for index, term in enumerate(budgets["tt"]):
             shifts = [budgets[corner][index][f"{key}_shift_pct"] for corner in others]
             budget_lines.append(f"| {term['term']} | {term[key + '_pct']:.3g} | "
-                                + " | ".join(f"{shift:+.2f}" for shift in shifts) + " |")
+                                + " | ".join(signed(shift) for shift in shifts) + " |")
         budget_lines.append("")
     spreads = {key: max(figures[key] for figures in predicted.values())
                / min(figures[key] for figures in predicted.values()) - 1 for key in ("f0_mhz", "q")}
@@ -542,7 +565,7 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
              "gates nothing.", "",
              *characteristics(config, signoff, CORNERS), "",
              "### Mismatch", "",
-             "The rows lp_offset and f0_sigma above are the sign-off's statistics of its own 30 mismatch samples "
+             "The rows lp_offset and f0_sigma above are the sign-off's statistics of its own mismatch samples "
              "at tt. The table below gives those of the mismatch samples of the histogram further down. "
              f"{provenance(mismatch)}", "", *mismatch_table(mismatch), ""]
     if mismatch.failed:

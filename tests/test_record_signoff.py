@@ -47,7 +47,8 @@ def test_whole_run_is_recorded_with_its_netlists(tmp_path):
     lines = (tmp_path / "runs" / "signoff_sasbiq.csv").read_text().splitlines()
     comments = [line for line in lines if line.startswith("# ")]
     assert comments[2] == "# command: signoff run signoff/sasbiq.toml"
-    assert comments[3].startswith("# tree: unknown")
+    assert comments[3] == "# tree: unknown"
+    assert comments[4].startswith("# tree check: the run folder is in no git checkout")
     assert "# not measured: model_f0, there is no [[bench]] named model yet" in comments
     assert lines[len(comments):] == [
         "row,where,value,unit,netlist",
