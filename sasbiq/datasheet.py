@@ -237,10 +237,12 @@ def characteristics(config, record, corners):
 
 
 def statistics(values):
+    """Count, mean and sample sigma, or DatasheetError with fewer than two values."""
     count = len(values)
+    if count < 2:
+        raise DatasheetError(f"{count} usable mismatch samples, too few for a sigma")
     mean = sum(values) / count
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1)) if count > 1 else float("nan")
-    return count, mean, sigma
+    return count, mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
 
 
 def mismatch_table(record):
