@@ -60,10 +60,11 @@ crossings: $(GDS)
 mismatch_split:
 	$(PYTHON) runs/mismatch_split.py
 
-# the figures of the last whole signoff run, from FROM, into runs/signoff_*.csv
+# the figures of the last whole signoff run, from FROM, into runs/signoff_*.csv;
+# CONFIGS=sasbiq or sasbiq_core records one configuration alone
 FROM ?= build/signoff
 record_signoff:
-	$(PYTHON) runs/record_signoff.py --from $(FROM)
+	$(PYTHON) runs/record_signoff.py --from $(FROM) $(CONFIGS)
 
 # doc/datasheet.md and its plots from the records in runs/, with no simulation
 datasheet:
