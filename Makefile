@@ -19,7 +19,8 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split
+.PHONY: layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split \
+	sweeps sweep_responses sweep_f0 sweep_q sweep_thd sweep_noise sweep_mismatch
 
 ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
 	$(call sim,$@)
@@ -51,3 +52,10 @@ crossings: $(GDS)
 
 mismatch_split:
 	$(PYTHON) runs/mismatch_split.py
+
+# longer sweeps outside CI, each into its record in runs/, one signoff sim at a time at -j 3
+sweep_responses sweep_f0 sweep_q sweep_thd sweep_noise sweep_mismatch: $(GDS)
+	$(PYTHON) runs/sweeps.py $(patsubst sweep_%,%,$@) -j 3
+
+sweeps: $(GDS)
+	$(PYTHON) runs/sweeps.py all -j 3

@@ -52,20 +52,30 @@ SHORTEST_BENCHES = {
     "settle": "power-up, burst and quiet at the four bias ends",
 }
 
-FIGURE_LINE = re.compile(r"(\w+) (\w+): (.*)")
+FIGURE_LINE = re.compile(r"(\w+) ([^:]+): (.*)")
+FIGURE = re.compile(r"(\w+)=(\S.*)")
 
 
-def printed_figures(stdout, benches, corners):
-    """The figures that signoff sim printed, as {(bench, name): {corner: text}}."""
+def printed_figures(stdout, benches, corners, failures=None):
+    """The figures that signoff sim printed, as {(bench, name): {corner: text}}.
+
+    A corner may carry the conditions of an --at list as signoff prints them
+    (tt ib1=2e-05 ib2=4e-05). A line that holds no figures stops the script,
+    unless failures is a dict, which then takes its text as {(bench, corner): text}.
+    """
     figures = {}
     for line in stdout.splitlines():
         found = FIGURE_LINE.fullmatch(line.strip())
-        if found and found[1] in benches and found[2] in corners:
-            for item in found[3].split(", "):
-                name, equals, value = item.partition("=")
-                if not equals:
-                    raise SystemExit(f"cannot read {item!r} in {line!r}")
-                figures.setdefault((found[1], name), {})[found[2]] = value
+        if not found or found[1] not in benches or found[2] not in corners:
+            continue
+        items = [FIGURE.fullmatch(item) for item in found[3].split(", ")]
+        if not all(items):
+            if failures is None:
+                raise SystemExit(f"cannot read {line!r}")
+            failures[(found[1], found[2])] = found[3]
+            continue
+        for item in items:
+            figures.setdefault((found[1], item[1]), {})[found[2]] = item[2]
     return figures
 
 
