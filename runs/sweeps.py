@@ -565,7 +565,7 @@ def refill_models():
         for key in ("f0", "q", "noise"):
             comments, header, rows = read_record(ROOT / RECORDS[key])
             if key == "noise":
-                for corner in CORNERS:
+                for corner in dict.fromkeys(row[0] for row in rows if row[-1] == "ok"):
                     chosen = [row for row in rows if row[0] == corner and row[-1] == "ok"]
                     for row, value in zip(chosen, model_noise(model, corner, [float(row[1]) for row in chosen])):
                         row[3] = value

@@ -214,3 +214,79 @@ def test_read_record(tmp_path):
         sweeps.read_record(record)
     with pytest.raises(sweeps.SweepError, match="no such record"):
         sweeps.read_record(tmp_path / "f0_ib1.csv")
+
+
+# model columns
+
+class FakeModel:
+    """Answers in the model's interface with numbers that tell IB1 from IB2."""
+
+    class ModelError(ValueError):
+        pass
+
+    CORNERS = sweeps.CORNERS
+
+    @classmethod
+    def predict(cls, corner, ib1, ib2):
+        if corner not in cls.CORNERS:
+            raise cls.ModelError(f"unknown corner {corner}")
+        return {"f0_mhz": 10 * ib1 / 80e-6, "q": ib1 / ib2 / 2, "noise_uv": 200.0}
+
+    @classmethod
+    def noise_spectrum(cls, corner, ib1, ib2, freq):
+        if corner not in cls.CORNERS:
+            raise cls.ModelError(f"unknown corner {corner}")
+        return 50e-9 * np.sqrt(1e6 / freq)
+
+
+def test_model_columns():
+    assert sweeps.model_tuning(FakeModel, "tt", 80e-6, 40e-6) == ["10", "1"]
+    assert sweeps.model_tuning(FakeModel, "ff_hot", 160e-6, 40e-6) == ["20", "2"]
+    assert sweeps.model_noise(FakeModel, "tt", [1e4, 1e6]) == ["500", "50"]
+    assert sweeps.model_tuning(None, "tt", 80e-6, 40e-6) == ["", ""]
+    with pytest.raises(sweeps.SweepError, match="model: unknown corner"):
+        sweeps.model_tuning(FakeModel, "ss", 80e-6, 40e-6)
+    with pytest.raises(sweeps.SweepError, match="model: unknown corner"):
+        sweeps.model_noise(FakeModel, "ss", [1e4])
+
+
+def write_records(root):
+    (root / "runs").mkdir()
+    missing = f"# model: {sweeps.MODEL_MISSING}"
+    tuning = ["# title", "# tree: 1d4eb43", missing, ",".join(sweeps.TUNING_HEADER)]
+    (root / "runs" / "f0_ib1.csv").write_text("\n".join(tuning + ["tt,160,40,12.558,1.534,,,ok",
+                                                                  "ss_cold,20,40,,,,,failed: no f0"]) + "\n")
+    (root / "runs" / "q_ib2.csv").write_text("\n".join(tuning + ["tt,80,12.5,9.4,3.1,,,ok"]) + "\n")
+    (root / "runs" / "noise_spectrum.csv").write_text("\n".join(
+        ["# title", missing, "corner,freq_hz,vn_nv_rthz,model_nv_rthz,status", "tt,10000,70,,ok", "tt,1e+06,60,,ok"]) + "\n")
+
+
+def test_refill_models(tmp_path, monkeypatch):
+    write_records(tmp_path)
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    monkeypatch.setattr(sweeps, "tree", lambda: "abc1234")
+    monkeypatch.setattr(sweeps, "load_model", lambda: FakeModel)
+    assert sweeps.refill_models()
+
+    comments, _, rows = sweeps.read_record(tmp_path / "runs" / "f0_ib1.csv")
+    assert "# model: sasbiq.model from runs/params/CORNER.json of tree abc1234" in comments
+    assert "# tree: 1d4eb43" in comments
+    assert rows == [["tt", "160", "40", "12.558", "1.534", "20", "2", "ok"],
+                    ["ss_cold", "20", "40", "", "", "", "", "failed: no f0"]]
+    assert sweeps.read_record(tmp_path / "runs" / "q_ib2.csv")[2][0][5:7] == ["10", "3.2"]
+    assert [row[3] for row in sweeps.read_record(tmp_path / "runs" / "noise_spectrum.csv")[2]] == ["500", "50"]
+
+
+def test_refill_changes_nothing_on_a_model_error(tmp_path, monkeypatch):
+    write_records(tmp_path)
+    record = tmp_path / "runs" / "noise_spectrum.csv"
+    record.write_text(record.read_text().replace("tt,1e+06", "ss,1e+06"))
+    before = {path.name: path.read_text() for path in (tmp_path / "runs").iterdir()}
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    monkeypatch.setattr(sweeps, "tree", lambda: "abc1234")
+    monkeypatch.setattr(sweeps, "load_model", lambda: FakeModel)
+    assert not sweeps.refill_models()
+    assert {path.name: path.read_text() for path in (tmp_path / "runs").iterdir()} == before
+
+    monkeypatch.setattr(sweeps, "load_model", lambda: None)
+    assert not sweeps.refill_models()
