@@ -129,6 +129,8 @@ On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice, Magic and signo
 
 The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
 
+`make sweeps` runs the longer sweeps of the extracted core, one `signoff sim` at a time at -j 3 (about 45 minutes, 30 of them the mismatch run), and writes one record in runs/ for each. runs/responses.csv holds the lp, bp and hp gains from 100 kHz to 1 GHz at every locked corner, runs/f0_ib1.csv and runs/q_ib2.csv hold f0 and Q over the IB1 and IB2 ranges at every locked corner beside the model's, runs/thd_amplitude.csv holds the low-pass THD from 50 to 400 mVpp at 1 MHz and at the tt f0, runs/noise_spectrum.csv holds the band-pass noise density at every locked corner beside the model's, and runs/mismatch_tt.csv holds f0 and the low-pass offset of 200 fixed-seed mismatch samples at tt. Each record has its own target as well (make sweep_responses, sweep_f0, sweep_q, sweep_thd, sweep_noise and sweep_mismatch), and `python3 runs/sweeps.py model` fills in the model columns of the three records that have them without running the transistors again.
+
 ## Tools
 
 | tool | used for |
