@@ -103,7 +103,7 @@ Review of the first cut
      - serious
      - The loop NMOS sit in isolated p-wells with the body on the source (the p-well junction to the deep n-well is estimated as a capacitor to vdd), and the loop was re-sized for Rx and power. C1 and C2 were re-centred after each re-sizing.
      - cccii bench, ac (row f0), power
-     - rx_ohm 421 to 457 Ohm at 80 uA over the five corners, cell current 437 to 645 uA besides IB. f0 7.70 to 11.67 MHz: met. The Rx law is about IB^-0.72, steeper than the plan's IB^-0.5, so Q spans about 0.4 to 4 at IB1 = 80 uA.
+     - rx_ohm 421 to 457 Ohm at 80 uA over the five corners, cell current 437 to 645 uA besides IB. f0 7.70 to 11.67 MHz: met. The Rx law is about IB^-0.72, steeper than the plan's IB^-0.5, so Q spans about 0.4 to 4 at IB1 = 80 uA. That bench read Rx about 13 % high (M1), and read again it gives 369 Ohm at 80 uA and tt and a law of about IB^-0.82.
    * - R4
      - qn sat 24 to 41 mV off vcm, and at ff_hot pair A's gm change with common mode made the low-pass THD -27.5 dB, a static distortion.
      - serious
@@ -186,6 +186,42 @@ Later changes
      - Tap moved to 7/8. The DDCC's cascode replicas halved to 5 uA, which pays for the extra third. The ratio stays at 4/3, because a centred ratio would take the power margin, and the extracted core must be checked at ff_hot. The high-frequency swing goes into the datasheet.
      - ac (own row return_balance, row passband), power (row power)
      - vcm_db -43.6 to -53.2 dB, HP at 5 f0 -0.28 to +0.20 dB, power 3.24 mW: met. At IB2 = 12.5 uA vcm_db reads -34.6 to -42.7 dB, where no row looks. On the extracted core vcm_db is -41.1 dB at ff_hot and -43.1 dB at ff_cold, 1.1 dB inside the row, because the drawn CCCII's Z- lags more (zn_phase_deg -2.46 to -2.87 deg at tt on the cell's own extraction).
+
+Model against the transistors
+-----------------------------
+
+The model and its bench were checked against the filter with 0 V probes in a copy of the schematic core and by the model bench itself (note on the filter model against the transistors). Figures come from ``signoff sim signoff/sasbiq.toml model`` at the five corners on the tree 8c9d8e4, extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 14 24
+
+   * - fault
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure of the run
+   * - M1
+     - The CCCII block bench returned Z+ into vcm, whose 50 Ohm then moved X by about 12 % of Y. Rx read 424 Ohm at tt and 80 uA against 377 Ohm for CCCII1 inside the filter, and a model built on it put f0 10 % low.
+     - serious
+     - The model's CCCII bench holds vcm ideal, and the cccii bench returns Z+ to mid, as CCCII1's Z+ drives lp in the filter.
+     - model (row model_f0), cccii
+     - rx_ohm 369 Ohm at tt. The Rx law is IB^-0.78 (ff_hot) to IB^-0.86 (ss_cold) between 20 and 160 uA.
+   * - M2
+     - CCCII2 sits on bp at CCCII1's zero-current Y level, 16 mV below its own at IB2 = 12.5 uA, so it carries DC X current and its Rx differs from a bench taken at its own zero.
+     - minor
+     - The model's CCCII bench takes each current at Y shifts of -30, 0 and +30 mV, and the model reads CCCII2 at the shift that the two levels give.
+     - model (row model_f0)
+     - Q at the default biases 1.006 against 1.016 for the filter at tt (0.967 before).
+   * - M3
+     - The model's CCCII figures come from the schematic, because the cccii bench reads named devices that extraction renumbers, so the drawn CCCII's extra Z- lag is missing.
+     - minor
+     - None. The row holds with margin, and the extracted core's capacitance on the core's own nets is added.
+     - model (row model_f0)
+     - f0 error 1.00 % (ff_hot) to 1.92 % (tt) against 5 %: met. Within 0.3 % on the schematic. Q at IB2 = 12.5 uA reads 12 to 24 % low.
+
+The planted fault tests/faults/ib1_copy_half.patch (the IB1 copy into CCCII1 at half width) moves the filter's f0 from 9.46 to 7.10 MHz at tt while the model stays at 9.33 MHz, so model.f0_error_pct reads 31.7 %. Note that f0 is then still inside the 7 to 13 MHz row at tt, so only the model's row sees this slip there.
 
 
 Mismatch

@@ -31,7 +31,7 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 8/7, so hp is taken at Rb/(Ra + Rb) = 7/8 of x. The CCCII X resistance Rx goes as about IB^-0.72 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.36 and Q spans about 0.4 to 4 over the IB2 range at IB1 = 80 uA.
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 8/7, so hp is taken at Rb/(Ra + Rb) = 7/8 of x. The CCCII X resistance Rx goes as about IB^-0.82 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.41 and Q spans about 0.4 to 3.7 over the IB2 range at IB1 = 80 uA.
 
 ## Pins
 
@@ -85,6 +85,14 @@ signoff/sasbiq.toml gives sasbiq_core its layout with `parasitics = "c"`, so eve
 
 signoff/sasbiq_core.toml judges the drawn cells alone: DRC in Magic and in the kit's KLayout deck, LVS of the DDCC, the CCCII and the core, the extraction, and the band-pass f0 of the extracted core (own row core_f0). Its planted fault, tests/faults/r1_unit_missing.patch, leaves one Rb unit out of the layout script, and LVS of the core must refuse it. doc/notes has one note for each block's layout and one for the core, with the problems met and their fixes.
 
+## Model
+
+sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget from block figures at one corner, with no transistor run. It solves the small-signal filter with the conveyors' gains and their phase at 10 MHz, the node capacitance and conductance that add to C1, C2 and R2, and the test board's loads, and reads f0 and Q from the band-pass response as the benches do. The source paper's equations are printed beside the result. Unit counts (4 and 16 MIM units, four Ra, four Rb and eight R2 units) and the 1:1 bias copies are the design's, typed into the model, so a slip in a netlist shows as disagreement.
+
+The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot, f0 = 11.37 MHz, Q = 1.02 and 295 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 57 % and res_high_po sheet 33 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
+
+The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and within 0.3 % against the schematic. The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
+
 ## Results
 
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. Rows not met are listed in signoff/pending with their reasons. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
@@ -127,7 +135,7 @@ On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice, Magic and signo
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
     PATH=$PWD/.venv/bin:$PATH make test
 
-The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make model IB1=80u IB2=40u CORNER=ff` (f0, Q, noise and error budget from the model, with no transistor run), `make params` (the model's block parameters at every corner, into runs/params, about 3 minutes), `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
 
 ## Tools
 
@@ -136,7 +144,7 @@ The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make ac IB1=80u IB2=4
 | signoff | the project's sign-off. `signoff run signoff/sasbiq.toml` runs every bench at every corner and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 | ngspice | all circuit simulation, with the PDK's combined models as signoff supplies them |
 | Python 3 with numpy, scipy and spicelib | the sasbiq package reads the raw files and computes the figures. spicelib, a maintained reader, parses ngspice's raw files, and sasbiq/raw.py adds the strict checks of header, byte count and finite data that spicelib leaves out |
-| pytest | tests of the measurement code |
+| pytest | tests of the measurement code and the model |
 | Magic | draws the core from the kit's device generators (make layout), and extracts it under signoff |
 | netgen, KLayout | LVS and the kit's DRC deck, both run by signoff. KLayout's Python module also plots the layout |
 
@@ -147,8 +155,8 @@ CI (.ci/run) installs what is missing, builds a virtual environment from require
     cells/        one subcircuit a file
     benches/      ngspice decks, one per figure group, and the shared fixture
     layout/       Magic Tcl scripts of the core and its blocks, and the plot script
-    sasbiq/       raw reading and measurement
+    sasbiq/       raw reading, measurement, the model and its bench
     tests/        pytest, cases/ (own inputs), fixtures/ (outside data), faults/ (patches)
     signoff/      sasbiq.toml, sasbiq_core.toml (the drawn cells), the locked sasbiq.limits.toml, pending
-    runs/         scripts for runs outside CI and the records they write, each naming its command and tree
+    runs/         scripts for runs outside CI and the records they write, each naming its command and tree; params/ holds the model's block parameters
     doc/          design review, supply budget, design notes and the layout plot
