@@ -285,6 +285,15 @@ def model_tuning(model, corner, ib1, ib2):
         raise SweepError(f"model: {error}") from None
 
 
+def model_band_noise(model, corner):
+    if model is None:
+        return ""
+    try:
+        return f", model {model.predict(corner, *DEFAULTS.values())['noise_uv']:.1f} uV"
+    except (model.ModelError, KeyError, TypeError) as error:
+        raise SweepError(f"model: {error}") from None
+
+
 def model_noise(model, corner, freq):
     if model is None:
         return [""] * len(freq)
@@ -448,6 +457,7 @@ def noise(cores, tree_name):
             integrated = band_noise_uv(grid, density)
             check_agreement(integrated, printed)
             modelled = model_noise(model, corner, grid)
+            modelled_band = model_band_noise(model, corner)
         except ERRORS as error:
             rows += [[corner, hz(frequency), "", "", reason(error)] for frequency in grid]
             notes.append(f"{corner}: {reason(error)}")
@@ -455,7 +465,8 @@ def noise(cores, tree_name):
         rows += [[corner, hz(frequency), f"{value * 1e9:.4g}", other, "ok"]
                  for frequency, value, other in zip(grid, density, modelled)]
         notes.append(f"{corner}: {integrated:.1f} uVrms from 1 kHz to 100 MHz over the rows below, "
-                     f"against vn_uv = {printed:.5g} uV from the noise bench ({100 * (integrated / printed - 1):+.2f} %)")
+                     f"against vn_uv = {printed:.5g} uV from the noise bench ({100 * (integrated / printed - 1):+.2f} %)"
+                     f"{modelled_band}")
     notes.insert(0, f"Default biases. Each corner's rows must integrate to within {NOISE_AGREEMENT:.0%} "
                     "of the noise bench's own figure.")
     ok = write_record("noise", "Band-pass output noise density from .noise, tt and every locked corner", cores, [run],

@@ -243,7 +243,9 @@ def test_model_columns():
     assert sweeps.model_tuning(FakeModel, "tt", 80e-6, 40e-6) == ["10", "1"]
     assert sweeps.model_tuning(FakeModel, "ff_hot", 160e-6, 40e-6) == ["20", "2"]
     assert sweeps.model_noise(FakeModel, "tt", [1e4, 1e6]) == ["500", "50"]
+    assert sweeps.model_band_noise(FakeModel, "tt") == ", model 200.0 uV"
     assert sweeps.model_tuning(None, "tt", 80e-6, 40e-6) == ["", ""]
+    assert sweeps.model_band_noise(None, "tt") == ""
     with pytest.raises(sweeps.SweepError, match="model: unknown corner"):
         sweeps.model_tuning(FakeModel, "ss", 80e-6, 40e-6)
     with pytest.raises(sweeps.SweepError, match="model: unknown corner"):
