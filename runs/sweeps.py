@@ -564,6 +564,12 @@ def draw_check(cores, where, offsets):
     return run, max(found)
 
 
+def on_grid(frequency, grid):
+    """The grid frequency that a record's six-digit frequency stands for, or the frequency itself."""
+    nearest = grid[np.argmin(np.abs(np.log(grid / frequency)))]
+    return nearest if math.isclose(nearest, frequency, rel_tol=1e-5) else frequency
+
+
 def refill_models():
     """Model columns of the tuning and noise records, from the model as it stands."""
     model = load_model()
@@ -578,7 +584,8 @@ def refill_models():
             if key == "noise":
                 for corner in dict.fromkeys(row[0] for row in rows if row[-1] == "ok"):
                     chosen = [row for row in rows if row[0] == corner and row[-1] == "ok"]
-                    for row, value in zip(chosen, model_noise(model, corner, [float(row[1]) for row in chosen])):
+                    freq = [on_grid(float(row[1]), decade_grid(*NOISE_GRID)) for row in chosen]
+                    for row, value in zip(chosen, model_noise(model, corner, freq)):
                         row[3] = value
             else:
                 for row in rows:

@@ -252,6 +252,11 @@ def test_model_columns():
         sweeps.model_noise(FakeModel, "ss", [1e4])
 
 
+def test_on_grid():
+    assert sweeps.on_grid(3.98107e6, NOISE_GRID) == NOISE_GRID[36]
+    assert sweeps.on_grid(3.9e6, NOISE_GRID) == 3.9e6
+
+
 def write_records(root):
     (root / "runs").mkdir()
     missing = f"# model: {sweeps.MODEL_MISSING}"
