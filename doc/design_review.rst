@@ -219,7 +219,7 @@ The model and its bench were checked against the filter with 0 V probes in a cop
      - minor
      - None. The row holds with margin, and the extracted core's capacitance on the core's own nets is added.
      - model (row model_f0)
-     - f0 error 1.00 % (ff_hot) to 1.92 % (tt) against 5 %: met. Within 0.3 % on the schematic. Q at IB2 = 12.5 uA reads 12 to 24 % low.
+     - f0 error 1.00 % (ff_hot) to 1.92 % (tt) against 5 %: met. 0.27 to 2.15 % on the schematic. Q at IB2 = 12.5 uA reads 12 to 24 % low.
 
 The planted fault tests/faults/ib1_copy_half.patch (the IB1 copy into CCCII1 at half width) moves the filter's f0 from 9.46 to 7.10 MHz at tt while the model stays at 9.33 MHz, so model.f0_error_pct reads 31.7 %. Note that f0 is then still inside the 7 to 13 MHz row at tt, so only the model's row sees this slip there.
 

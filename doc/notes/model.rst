@@ -57,7 +57,8 @@ What the model leaves out
 -------------------------
 
 On the schematic the model is within 0.3 % of the filter on f0 and within 5 %
-on Q at the three IB2 points (`signoff sim ... model --corner tt --schematic`).
+on Q at the three IB2 points at tt (`signoff sim ... model --corner tt
+--schematic`), and 0.27 to 2.15 % over the five corners, ff_hot the largest.
 On the extracted core it reads 1.0 to 1.9 % low on f0 over the five corners,
 and up to 24 % low on Q at IB2 = 12.5 uA, where Q is highest. The CCCII block
 bench simulates the schematic CCCII, because the cccii bench reads named

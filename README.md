@@ -91,14 +91,14 @@ sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget 
 
 The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot, f0 = 11.37 MHz, Q = 1.02 and 295 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 57 % and res_high_po sheet 33 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
 
-The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and within 0.3 % against the schematic. The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
+The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
 
 ## Results
 
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. Rows not met are listed in signoff/pending with their reasons. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree 519bc6c, 2026-12-25. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac tune qtune thd noise power stab bandwidth bandwidth_default settle cccii ddcc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same tree. sch marks a schematic simulation and ext the extracted core, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree a7fcdd7, 2026-12-25. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac tune qtune thd noise power stab bandwidth bandwidth_default settle cccii ddcc model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same tree. sch marks a schematic simulation and ext the extracted core, a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
@@ -112,20 +112,16 @@ Figures of `signoff run signoff/sasbiq.toml` on the tree 519bc6c, 2026-12-25. Be
 | noise | <= 400 uV | 237.9 ext<br>231.2 sch | 193.6 ext<br>189.3 sch | 224.7 ext<br>218.7 sch | 249.9 ext<br>242 sch | 306.5 ext<br>295.2 sch |  |
 | power | <= 3.3 mW | 3.243 ext<br>3.241 sch |  |  |  |  |  |
 | stability | >= 45 deg | 64.28 ext<br>62.42 sch | 70.35 ext<br>71.91 sch | 65.22 ext<br>65.4 sch | 64.15 ext<br>59.91 sch | 64.44 ext<br>60.39 sch |  |
-| model_f0 | <= 5 % |  |  |  |  |  |  |
+| model_f0 | <= 5 % | 1.924 ext<br>0.2872 sch | 1.423 ext<br>0.3808 sch | 1.828 ext<br>0.2687 sch | 1.883 ext<br>0.3307 sch | 0.9976 ext<br>2.147 sch |  |
 | lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -50.77 / 52.23 ext, *missed* |
 | f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.02647 ext, *missed* |
 | return_balance | <= -40 dB | -47.72 ext<br>-47.78 sch | -54.46 ext<br>-49.75 sch | -51.99 ext<br>-50.93 sch | -43.06 ext<br>-43.73 sch | -41.15 ext<br>-42.88 sch |  |
-| cccii_headroom | >= 50 mV | 139.6 sch<br>139.6 sch | 61.58 sch<br>61.58 sch | 75.28 sch<br>75.28 sch | 199 sch<br>199 sch | 204.8 sch<br>204.8 sch |  |
+| cccii_headroom | >= 50 mV | 139.7 sch<br>139.7 sch | 61.55 sch<br>61.55 sch | 75.42 sch<br>75.42 sch | 199.1 sch<br>199.1 sch | 205.8 sch<br>205.8 sch |  |
 | ddcc_bandwidth | >= 10 | 14.43 ext<br>22.02 sch | 14.92 ext<br>22.27 sch | 13.4 ext<br>20.12 sch | 16.06 ext<br>24.89 sch | 12.8 ext<br>19.77 sch |  |
 | ddcc_bandwidth_default | >= 15 | 19.26 ext<br>29.32 sch | 19.65 ext<br>29.38 sch | 17.3 ext<br>25.96 sch | 22 ext<br>34.03 sch | 16.87 ext<br>25.96 sch |  |
 | ib1_headroom | >= 300 mV | 1150 ext<br>1150 sch | 1016 ext<br>1016 sch | 1046 ext<br>1046 sch | 1243 ext<br>1243 sch | 1280 ext<br>1280 sch |  |
 | ib2_headroom | >= 300 mV | 1192 ext<br>1192 sch | 1052 ext<br>1052 sch | 1099 ext<br>1099 sch | 1277 ext<br>1277 sch | 1326 ext<br>1326 sch |  |
 | settle | <= 1 mV | 0.003458 ext<br>9.224e-05 sch | 0.06403 ext<br>0.003138 sch | 0.0008111 ext<br>8.241e-05 sch | 0.09505 ext<br>0.0003083 sch | 0.02493 ext<br>0.0001972 sch |  |
-
-Rows that the run could not measure in full, with its reason; their cells above are blank:
-
-- model_f0: there is no [[bench]] named model yet
 <!-- end of results -->
 
 ## Getting started
