@@ -272,7 +272,11 @@ def load_model():
 
 
 def model_note(model, tree_name):
-    return f"sasbiq.model from runs/params/CORNER.json of tree {tree_name}" if model else MODEL_MISSING
+    if not model:
+        return MODEL_MISSING
+    trees = sorted({str(model.load_params(corner).get("tree", "unknown")) for corner in model.CORNERS})
+    return (f"sasbiq.model of tree {tree_name}, from runs/params/CORNER.json "
+            f"(block benches of tree {', '.join(trees)})")
 
 
 def model_tuning(model, corner, ib1, ib2):
