@@ -233,6 +233,10 @@ class FakeModel:
         return {"f0_mhz": 10 * ib1 / 80e-6, "q": ib1 / ib2 / 2, "noise_uv": 200.0}
 
     @classmethod
+    def load_params(cls, corner):
+        return {"tree": "abc1234"}
+
+    @classmethod
     def noise_spectrum(cls, corner, ib1, ib2, freq):
         if corner not in cls.CORNERS:
             raise cls.ModelError(f"unknown corner {corner}")
