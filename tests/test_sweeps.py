@@ -280,7 +280,7 @@ def test_refill_models(tmp_path, monkeypatch):
     assert sweeps.refill_models()
 
     comments, _, rows = sweeps.read_record(tmp_path / "runs" / "f0_ib1.csv")
-    assert "# model: sasbiq.model from runs/params/CORNER.json of tree abc1234" in comments
+    assert "# model: sasbiq.model of tree abc1234, from runs/params/CORNER.json (block benches of tree abc1234)" in comments
     assert "# tree: 1d4eb43" in comments
     assert rows == [["tt", "160", "40", "12.558", "1.534", "20", "2", "ok"],
                     ["ss_cold", "20", "40", "", "", "", "", "failed: no f0"]]
