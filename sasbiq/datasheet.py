@@ -468,8 +468,8 @@ def model_tables(model, records, problems):
                                 f"which the model table needs")
         figures = predicted[corner]
         error = signed(100 * (figures["f0_mhz"] - f0) / f0) if f0 else ""
-        lines.append(f"| {corner} | {figures['f0_mhz']:.4g} | {figure(f0)} | {error} | {figures['q']:.3g} | "
-                     f"{figure(q)} | {figures['noise_uv']:.4g} | {figure(noise)} |")
+        lines.append(f"| {corner} | {figure(figures['f0_mhz'])} | {figure(f0)} | {error} | {figure(figures['q'])} | "
+                     f"{figure(q)} | {figure(figures['noise_uv'])} | {figure(noise)} |")
 
     # where the block parameters come from, once when every corner agrees
     origins = {(record["generated"], record["command"], record["tree"], record["netlist"])
@@ -556,8 +556,8 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
             DESCRIPTION.format(readme=link(ROOT / "README.md", document)), "",
             "## Pins", "", PINS, "",
             "## Operating conditions", "",
-            "The characteristics hold over these conditions, which are those of the test board. It also drives "
-            "vin and vcm from vdd/2.", "", CONDITIONS, "",
+            "The characteristics hold over these conditions. The loads and the vcm source resistance are those "
+            "of the test board, which also drives vin and vcm from vdd/2.", "", CONDITIONS, "",
             f"Every figure is simulated at the locked corners of {limits}:", "", *corner_table(limits), ""]
 
     # sign-off rows
@@ -588,7 +588,8 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
     text += plot_section("Q tuning", "Q against IB2, transistors as points and the model dashed.",
                          records["q_ib2"], ("corner", "ib1_ua", "ib2_ua"), paths["q_ib2"], document, needs)
     text += plot_section("Distortion", "Low-pass THD against the input amplitude at 1 MHz and at the band-pass "
-                         "f0 of tt. The dotted line is the limit of row thd, which holds at 200 mVpp and 1 MHz.",
+                         "f0 of tt. The dotted line is the limit of row thd, which holds at 200 mVpp and 1 MHz. The design "
+                         "note \"Low-pass distortion at f0\" discusses the figures at f0.",
                          records["thd_amplitude"], ("corner", "freq_hz", "amp_vpp"), paths["thd"], document, needs)
     text += plot_section("Noise", "Band-pass output noise density from .noise, transistors solid and the model "
                          "dashed.", records["noise_spectrum"], ("corner", "freq_hz"), paths["noise"], document,
@@ -597,8 +598,8 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
                          "tt. The dotted lines are the 30 mV of row lp_offset.", mismatch, ("sample",),
                          paths["mismatch"], document, needs)
     text += ["### Layout", "",
-             f"The drawn core, plotted from its GDS by `make layout_plot` into {link(layout_plot, document)}, "
-             "which is committed and not remade by `make datasheet`.", "",
+             f"The drawn core, plotted from its GDS by `make layout_plot` into {layout_plot}, which is committed "
+             "and not remade by `make datasheet`.", "",
              f"![sasbiq_core layout]({link(layout_plot, document)})", ""]
 
     # model
