@@ -93,9 +93,19 @@ The figures come from the model's own block benches (benches/model_cccii.sp at s
 
 The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must make its row fail.
+
+| patch | slip | configuration | caught by |
+|---|---|---|---|
+| ddcc_bias_quarter.patch | the bias block's copy of the DDCC bias drawn at a quarter of its width | signoff/sasbiq.toml | row ddcc_bandwidth |
+| ib1_copy_half.patch | the bias block's copy of IB1 into CCCII1 drawn at half its width | signoff/sasbiq.toml | row model_f0, because the model takes the design's 1:1 copy |
+| r1_unit_missing.patch | one Rb unit of R1 left out of the layout script | signoff/sasbiq_core.toml | LVS of sasbiq_core |
+
 ## Results
 
-The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. Rows not met are listed in signoff/pending with their reasons. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
+The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. That run ended SIGNOFF PASS with both of its planted faults caught, and only the two stretch rows are missed. Rows not met are listed in signoff/pending with their reasons. The [datasheet](doc/datasheet.md) gives the same rows as minimum, typical and maximum, with the recorded sweeps and the model beside them. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
 Figures of `signoff run signoff/sasbiq.toml` on the tree a7fcdd7, 2026-12-25. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac tune qtune thd noise power stab bandwidth bandwidth_default settle cccii ddcc model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same tree. sch marks a schematic simulation and ext the extracted core, a miss is marked *missed*, and a blank cell gave no figure in that run.
@@ -141,7 +151,7 @@ The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make model IB1=80u IB
 |---|---|
 | signoff | the project's sign-off. `signoff run signoff/sasbiq.toml` runs every bench at every corner and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending |
 | ngspice | all circuit simulation, with the PDK's combined models as signoff supplies them |
-| Python 3 with numpy, scipy and spicelib | the sasbiq package reads the raw files and computes the figures. spicelib, a maintained reader, parses ngspice's raw files, and sasbiq/raw.py adds the strict checks of header, byte count and finite data that spicelib leaves out |
+| Python 3 with numpy, scipy, spicelib and matplotlib | the sasbiq package reads the raw files, computes the figures, holds the model and draws the datasheet's plots (matplotlib). spicelib, a maintained reader, parses ngspice's raw files, and sasbiq/raw.py adds the strict checks of header, byte count and finite data that spicelib leaves out |
 | pytest | tests of the measurement code and the model |
 | Magic | draws the core from the kit's device generators (make layout), and extracts it under signoff |
 | netgen, KLayout | LVS and the kit's DRC deck, both run by signoff. KLayout's Python module also plots the layout |
