@@ -1,7 +1,6 @@
 """Model bench: block benches at one corner, the model built from them, and the whole filter beside it."""
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -51,9 +50,8 @@ def expand(path, cells):
 
 
 def compose(deck, header, netlist):
-    lines = (ROOT / deck).read_text().splitlines()
-    body = expand(ROOT / deck, subcircuits(netlist))[1:]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
+    title, *body = expand(ROOT / deck, subcircuits(netlist))
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, ""])
 
 
 def simulate(name, deck, header, netlist, folder, done=None):
