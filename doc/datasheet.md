@@ -41,7 +41,7 @@ Every figure is simulated at the locked corners of signoff/sasbiq.limits.toml:
 
 ## Electrical characteristics
 
-Every row of signoff/sasbiq.limits.toml and of signoff/sasbiq.toml. From runs/signoff_sasbiq.csv (written by `make record_signoff (python3 runs/record_signoff.py --from /work/main/build/signoff sasbiq)`, tree a7fcdd7). Netlist: ext is the extracted core (sasbiq_core from make layout, parasitics c) with the bias block schematic, sch is every cell's schematic, row by row as the cells.spice of each bench's run folder shows. The minimum and maximum are taken over the row's own corners, and the typical figure is that of tt. A stretch row is printed and gates nothing.
+Every row of signoff/sasbiq.limits.toml and of signoff/sasbiq.toml. From runs/signoff_sasbiq.csv (written by `make record_signoff (python3 runs/record_signoff.py --from build/signoff)`, tree 4a95289). Netlist: ext is the extracted core (sasbiq_core from make layout, parasitics c) with the bias block schematic, sch is every cell's schematic, row by row as the cells.spice of each bench's run folder shows. The minimum and maximum are taken over the row's own corners, and the typical figure is that of tt. A stretch row is printed and gates nothing.
 
 | row | parameter | min | typ (tt) | max | limit | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The rows lp_offset and f0_sigma above are the sign-off's statistics of its own m
 
 ### Drawn core
 
-The one row of signoff/sasbiq_core.toml, which signs off the drawn core alone. From runs/signoff_sasbiq_core.csv (written by `make record_signoff (python3 runs/record_signoff.py --from /tmp/ci_clone3/build/signoff)`, tree d55a7c4). Netlist: ext is the extracted core (sasbiq_core from make layout, parasitics c) with the bias block schematic, sch is every cell's schematic, row by row as the cells.spice of each bench's run folder shows.
+The one row of signoff/sasbiq_core.toml, which signs off the drawn core alone. From runs/signoff_sasbiq_core.csv (written by `make record_signoff (python3 runs/record_signoff.py --from build/signoff)`, tree 4a95289). Netlist: ext is the extracted core (sasbiq_core from make layout, parasitics c) with the bias block schematic, sch is every cell's schematic, row by row as the cells.spice of each bench's run folder shows.
 
 | row | parameter | min | typ (tt) | max | limit | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The drawn core, plotted from its GDS by `make layout_plot` into doc/img/sasbiq_c
 
 ## Model
 
-The Python model (sasbiq.model) predicts f0, Q and the band-pass noise from block parameters that `make params` records for each corner in runs/params/CORNER.json, with no filter simulation. The block parameters of every corner were written by make params (python3 runs/params.py), from the model bench's block benches, which ran `signoff sim signoff/sasbiq.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/params` on the tree 8c9d8e4. Their netlist: extracted core and DDCC (make layout, parasitics c), CCCII and bias block schematic. Below, the model's figures at IB1 = 80 uA and IB2 = 40 uA stand beside the transistors'. The transistors' f0 and noise are the sign-off's, from runs/signoff_sasbiq.csv (written by `make record_signoff (python3 runs/record_signoff.py --from /work/main/build/signoff sasbiq)`, tree a7fcdd7), and their Q is that of runs/q_ib2.csv (written by `make sweep_q (python3 runs/sweeps.py q -j 3)`, tree f9435fc) at the same biases.
+The Python model (sasbiq.model) predicts f0, Q and the band-pass noise from block parameters that `make params` records for each corner in runs/params/CORNER.json, with no filter simulation. The block parameters of every corner were written by make params (python3 runs/params.py), from the model bench's block benches, which ran `signoff sim signoff/sasbiq.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/params` on the tree 8c9d8e4. Their netlist: extracted core and DDCC (make layout, parasitics c), CCCII and bias block schematic. Below, the model's figures at IB1 = 80 uA and IB2 = 40 uA stand beside the transistors'. The transistors' f0 and noise are the sign-off's, from runs/signoff_sasbiq.csv (written by `make record_signoff (python3 runs/record_signoff.py --from build/signoff)`, tree 4a95289), and their Q is that of runs/q_ib2.csv (written by `make sweep_q (python3 runs/sweeps.py q -j 3)`, tree f9435fc) at the same biases.
 
 | corner | f0 model (MHz) | f0 transistors (MHz) | f0 error (%) | Q model | Q transistors | noise model (uV) | noise transistors (uV) |
 |---|---|---|---|---|---|---|---|
