@@ -31,7 +31,7 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 8/7, so hp is taken at Rb/(Ra + Rb) = 7/8 of x. The CCCII X resistance Rx goes as about IB^-0.82 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.41 and Q spans about 0.4 to 3.7 over the IB2 range at IB1 = 80 uA.
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 8/7, so hp is taken at Rb/(Ra + Rb) = 7/8 of x. The CCCII X resistance Rx goes as about IB^-0.82 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.41 and Q spans about 0.37 to 3.65 over the IB2 range at IB1 = 80 uA (runs/q_ib2.csv, extracted core at tt).
 
 ## Pins
 
@@ -89,7 +89,7 @@ signoff/sasbiq_core.toml judges the drawn cells alone: DRC in Magic and in the k
 
 sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget from block figures at one corner, with no transistor run. It solves the small-signal filter with the conveyors' gains and their phase at 10 MHz, the node capacitance and conductance that add to C1, C2 and R2, and the test board's loads, and reads f0 and Q from the band-pass response as the benches do. The source paper's equations are printed beside the result. Unit counts (4 and 16 MIM units, four Ra, four Rb and eight R2 units) and the 1:1 bias copies are the design's, typed into the model, so a slip in a netlist shows as disagreement.
 
-The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot, f0 = 11.37 MHz, Q = 1.02 and 295 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 57 % and res_high_po sheet 33 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
+The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot and from the records of the tree 8c9d8e4, the model's f0 = 11.37 MHz, Q = 1.02 and 295 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 57 % and res_high_po sheet 33 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
 
 The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
 
