@@ -158,18 +158,22 @@ def at_shift(values, shift_mv):
     return float(np.polyval(np.polyfit(points, values, 2), shift_mv))
 
 
+def recorded_currents(record):
+    """The CCCII table's keys in order of current, and the currents in amperes."""
+    keys = sorted(record["cccii"], key=float)
+    return keys, np.array([float(key) for key in keys]) * 1e-6
+
+
 def y_level(record, current):
     """Y level at which a CCCII at this bias carries no X current."""
-    keys = sorted(record["cccii"], key=float)
-    logs = np.log([float(key) * 1e-6 for key in keys])
-    return float(np.interp(math.log(current), logs, [record["cccii"][key]["y_level"] for key in keys]))
+    keys, currents = recorded_currents(record)
+    return float(np.interp(math.log(current), np.log(currents), [record["cccii"][key]["y_level"] for key in keys]))
 
 
 def conveyor(record, current, shift_mv=0.0):
     """CCCII figures at a bias current and a Y shift, k and the rest interpolated in log IB."""
     table = record["cccii"]
-    keys = sorted(table, key=float)
-    currents = np.array([float(key) for key in keys]) * 1e-6
+    keys, currents = recorded_currents(record)
     if not currents[0] * (1 - 1e-9) <= current <= currents[-1] * (1 + 1e-9):
         raise ModelError(f"CCCII current {current * 1e6:.4g} uA is outside the recorded "
                          f"{currents[0] * 1e6:.4g} to {currents[-1] * 1e6:.4g} uA")
@@ -198,8 +202,7 @@ def noise_at(record, spectrum, freq):
 
 def conveyor_noise(record, name, current, freq):
     """Z current noise density of a CCCII, interpolated in log IB between recorded currents."""
-    keys = sorted(record["cccii"], key=float)
-    currents = np.array([float(key) for key in keys]) * 1e-6
+    keys, currents = recorded_currents(record)
     upper = int(np.clip(np.searchsorted(currents, current), 1, len(keys) - 1))
     lower = upper - 1
     weight = math.log(current / currents[lower]) / math.log(currents[upper] / currents[lower])
@@ -289,7 +292,7 @@ class Filter:
         n = self.nodes(freq)
         bp = n["forward"] * self.gain("y1", freq) / n["loop"]
         lp = n["h_lp"] * bp
-        x = self.gain("y1", freq) * 1 + self.gain("y2", freq) * lp + self.gain("y3", freq) * n["h_qn"] * bp
+        x = self.gain("y1", freq) + self.gain("y2", freq) * lp + self.gain("y3", freq) * n["h_qn"] * bp
         z_b = 1 / (1 / self.rb + n["s"] * self.c_hp)
         hp = x * z_b / (self.ra + z_b)
         return {"bp": bp, "lp": lp, "hp": hp}
@@ -430,11 +433,7 @@ def spread(moved, index):
     return high, low, totals[high] - totals[low]
 
 
-def error_budget(corner, ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, folder=PARAMS):
-    """Each term's share of the f0 and Q spread over the locked corners, and its shift at corner."""
-    if corner not in CORNERS:
-        raise ModelError(f"unknown corner {corner!r}, the locked corners are {', '.join(CORNERS)}")
-    moved = corner_shifts(ib1, ib2, folder)
+def budget_rows(moved, corner):
     f0_high, f0_low, f0_spread = spread(moved, 0)
     q_high, q_low, q_spread = spread(moved, 1)
 
@@ -452,8 +451,14 @@ def error_budget(corner, ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, folder=PARAMS):
     } for term in list(TERMS) + ["interaction"]]
 
 
-def spread_text(ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, folder=PARAMS):
-    moved = corner_shifts(ib1, ib2, folder)
+def error_budget(corner, ib1=DEFAULT_IB1, ib2=DEFAULT_IB2, folder=PARAMS):
+    """Each term's share of the f0 and Q spread over the locked corners, and its shift at corner."""
+    if corner not in CORNERS:
+        raise ModelError(f"unknown corner {corner!r}, the locked corners are {', '.join(CORNERS)}")
+    return budget_rows(corner_shifts(ib1, ib2, folder), corner)
+
+
+def spread_text(moved):
     f0_high, f0_low, f0_spread = spread(moved, 0)
     q_high, q_low, q_spread = spread(moved, 1)
     return (f"f0 spreads {100 * math.expm1(f0_spread):.1f} % from {f0_low} to {f0_high}, "
@@ -478,7 +483,8 @@ def report(corner, ib1, ib2, folder=PARAMS):
     model = Filter(record, ib1, ib2)
     f0, q, peak_db = model.f0_q()
     noise, parts = model.noise_rms()
-    budget = error_budget(corner, ib1, ib2, folder)
+    moved = corner_shifts(ib1, ib2, folder)
+    budget = budget_rows(moved, corner)
     lines = [
         f"sasbiq model at {corner}, IB1 = {ib1 * 1e6:.4g} uA, IB2 = {ib2 * 1e6:.4g} uA, "
         f"from {Path(folder) / (corner + '.json')} (tree {record.get('tree', 'unknown')})",
@@ -496,7 +502,7 @@ def report(corner, ib1, ib2, folder=PARAMS):
     lines += [f"  {name:<22} {math.sqrt(power) * 1e6:7.1f}" for name, power in parts.items()]
     lines += [
         "",
-        f"error budget over the locked corners: {spread_text(ib1, ib2, folder)}",
+        f"error budget over the locked corners: {spread_text(moved)}",
         f"  {'term':<36} {'f0 share %':>10} {'Q share %':>10} {'f0 at ' + corner + ' %':>16} "
         f"{'Q at ' + corner + ' %':>16}",
     ]
