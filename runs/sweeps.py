@@ -35,7 +35,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 DEFAULTS = {"ib1": 80e-6, "ib2": 40e-6}
 NETLIST = "extracted core (sasbiq_core from make layout, parasitics c), bias block schematic"
 EXTRACTED = "* sasbiq_core, extracted by Magic"
-MODEL_MISSING = "not run, sasbiq.model was not on main"
+MODEL_MISSING = "not run, sasbiq.model could not be imported"
 
 TUNING_IB1 = (20e-6, 40e-6, 60e-6, 80e-6, 100e-6, 120e-6, 140e-6, 160e-6)
 DAMPING_IB2 = (12.5e-6, 25e-6, 40e-6, 70e-6, 100e-6)
