@@ -20,24 +20,24 @@ XR1F x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 XR1G x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 XR1H x hp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 
-* R2, eight parallel 5.72 kOhm units from qn to vcm
-XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61    ; 715 Ohm in all, equal to Rx2 as the filter sees it at 40 uA
+* R2, four parallel 5.72 kOhm units from qn to vcm
+XR2A qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61    ; 1.43 kOhm in all, twice Rx2 at 40 uA, so the band-pass peak is 0.5
 XR2B qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
 XR2C qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
 XR2D qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
-XR2E qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
-XR2F qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
-XR2G qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
-XR2H qn vcm vss sky130_fd_pr__res_high_po w=1.41 l=23.61
 
-* C1, four MIM units on bp
-XC1A bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8    ; unit shared with C2 so the ratio tracks, side centres f0 between the ss_hot and ff_cold values
+* C1, eight MIM units on bp
+XC1A bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8    ; C1 R1/(C2 Rx1) near 4 halves the bp swing at f0 for the same f0 and Q
 XC1B bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC1C bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC1D bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC1E bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC1F bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC1G bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
+XC1H bp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 
-* C2, sixteen MIM units on lp
-XC2A lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8    ; four times C1 for Q = 1 at the default biases
+* C2, eight MIM units on lp
+XC2A lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8    ; equal to C1, unit shared so the ratio tracks
 XC2B lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2C lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2D lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
@@ -45,13 +45,5 @@ XC2E lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2F lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2G lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 XC2H lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2I lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2J lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2K lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2L lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2M lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2N lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2O lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
-XC2P lp vss sky130_fd_pr__cap_mim_m3_1 w=36.8 l=36.8
 
 .ends sasbiq_core

@@ -25,11 +25,11 @@ PROBE_HZ = 1e7
 NOISE_BAND = (1e3, 100e6)
 
 # design: unit counts and bias ratios as the cells draw them
-C1_UNITS = 4
-C2_UNITS = 16
+C1_UNITS = 8
+C2_UNITS = 8
 RA_UNITS = 4
 RB_UNITS = 4
-R2_UNITS = 8
+R2_UNITS = 4
 CCCII1_RATIO = 1.0
 CCCII2_RATIO = 1.0
 
