@@ -97,8 +97,8 @@ proc draw_sasbiq_core {} {
     place XCAPS sasbiq_caps 170 0
 
     # Channel trunks on met5, from the CCCII row up to the DDCC
-    # Their pitch keeps the 1.6 um met5 spacing, and lp sits level with the
-    # MIM array's lp port.
+    # Their pitch keeps the 1.6 um met5 spacing, and lp crosses the MIM
+    # array's lp spine.
     set vdd_y 115.5
     set bias_c1_y 120
     set bias_c2_y 124
@@ -132,15 +132,15 @@ proc draw_sasbiq_core {} {
     drop XCCCII2 y $bp_y 149
     lassign [reach XCAPS bp] bp_x bp_pin_y
     via4 $bp_x $bp_pin_y
-    rect m5 [expr {$bp_x - 1.0}] [expr {$bp_y - 1.0}] [expr {$bp_x + 1.0}] [expr {$bp_pin_y + 1.0}]
+    rect m5 [expr {$bp_x - 1.0}] [expr {min($bp_y, $bp_pin_y) - 1.0}] [expr {$bp_x + 1.0}] [expr {max($bp_y, $bp_pin_y) + 1.0}]
     trunk $bp_y $west $bp_x
     edge_pin bp $bp_y $west
 
     # lp, ending on the MIM array's west port
     drop XDDCC y2 $lp_y
     drop XCCCII1 zp $lp_y 66
-    lassign [reach XCAPS lp] lp_x lp_pin_y
-    via4 $lp_x $lp_pin_y
+    lassign [reach XCAPS lp] lp_x
+    via4 $lp_x $lp_y
     trunk $lp_y $west $lp_x
     edge_pin lp $lp_y $west
 

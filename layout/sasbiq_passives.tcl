@@ -38,10 +38,9 @@ proc draw_sasbiq_res {} {
     set units {
         XR1A {23.11 hp}  XR1B {23.11 hp}  XR1C {23.11 hp}  XR1D {23.11 hp}
         XR2A {23.61 qn}  XR2B {23.61 qn}  XR2C {23.61 qn}  XR2D {23.61 qn}
-        XR2E {23.61 qn}  XR2F {23.61 qn}  XR2G {23.61 qn}  XR2H {23.61 qn}
     }
     # Rb and R2 interdigitated about the row's centre, so both share its centroid
-    set row {XR2A XR2B XR1A XR2C XR2D XR1B XR1C XR2E XR2F XR1D XR2G XR2H}
+    set row {XR2A XR1A XR2B XR1B XR1C XR2C XR1D XR2D}
     set ra {XR1E XR1F XR1G XR1H}
     set ra_length 2.27
     set dummy_length 23.61
@@ -177,14 +176,13 @@ proc draw_sasbiq_caps {{coverage 20}} {
     set plate_half [expr {36.4 * $coverage / 200.0 + 0.005}]
     set stub_half [expr {min(4.0, $plate_half - 0.3)}]
 
-    # Ring of dummies round a 4 x 5 active array, C1 symmetric about the centre
+    # Ring of dummies round a 4 x 4 active array, C1 and C2 each in common centroid
     set plan {
         {D D   D   D   D   D}
-        {D C2A C2B C2C C2D D}
-        {D C2E C1A C1B C2F D}
-        {D C2G C2H C2I C2J D}
-        {D C2K C1C C1D C2L D}
-        {D C2M C2N C2O C2P D}
+        {D C2A C1A C1B C2B D}
+        {D C1C C2C C2D C1D D}
+        {D C1E C2E C2F C1F D}
+        {D C2G C1G C1H C2H D}
         {D D   D   D   D   D}
     }
     set rows [llength $plan]
@@ -217,13 +215,13 @@ proc draw_sasbiq_caps {{coverage 20}} {
     }
 
     # Channels in the row gaps, each 2 um wide and clear of the via3 columns
-    # by 0.36 um. Row 3 is all C2 and uses the gaps on both sides.
+    # by 0.36 um. The gaps alternate, so every unit has its own net on one side.
     # Rows of bottom plates (each row's met3 abuts) are joined on met3 only
     # where the gap has no channel, to keep met3 from under bp and lp.
-    set gaps {lp bp lp lp bp lp}
+    set gaps {lp bp lp bp lp}
     set lp_x0 [expr {$array_x0 - 0.5 - $spine}]
     set bp_x1 [expr {$array_x1 + 0.5 + $spine}]
-    set bp_x0 [expr {$array_x0 + 2 * $pitch_x + $middle - $stub_half}]
+    set bp_x0 [expr {$array_x0 + $pitch_x + $middle - $stub_half}]
     set lp_x1 [expr {$array_x0 + 4 * $pitch_x + $middle + $stub_half}]
     for {set gap 0} {$gap < $rows - 1} {incr gap} {
         set net [lindex $gaps $gap]
@@ -257,10 +255,10 @@ proc draw_sasbiq_caps {{coverage 20}} {
 
     # Spines and ports
     set lp_y0 [expr {$channel(0) - 1.0}]
-    set lp_y1 [expr {$channel(5) + 1.0}]
+    set lp_y1 [expr {$channel(4) + 1.0}]
     rect m4 $lp_x0 $lp_y0 [expr {$lp_x0 + $spine}] $lp_y1
     set bp_y0 [expr {$channel(1) - 1.0}]
-    set bp_y1 [expr {$channel(4) + 1.0}]
+    set bp_y1 [expr {$channel(3) + 1.0}]
     rect m4 [expr {$bp_x1 - $spine}] $bp_y0 $bp_x1 $bp_y1
     set middle_y [expr {($array_y0 + $array_y1) / 2.0}]
     pin lp m4 $lp_x0 [expr {$middle_y - 2.0}] [expr {$lp_x0 + $spine}] [expr {$middle_y + 2.0}]
