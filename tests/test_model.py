@@ -9,12 +9,12 @@ from sasbiq import model
 
 NO_BOARD = {"lp_f": 0.0, "bp_f": 0.0, "hp_f": 0.0, "source_ohm": 0.0}
 
-# hand-worked point: C1 = 10 pF, C2 = 40 pF, R1 = 1600 Ohm, R2 = 715 Ohm,
+# hand-worked point: C1 = 20 pF, C2 = 20 pF, R1 = 1600 Ohm, R2 = 1430 Ohm,
 # Rx1 = 400 Ohm at 80 uA, Rx2 = 565.69 Ohm at 40 uA
 K = 1 / (400.0 ** 2 * 80e-6)
 F0_HZ = 9.947183e6
 Q = 0.791174
-PEAK_DB = -2.03454
+PEAK_DB = -8.05522
 
 
 def ideal_record(currents=("12.5", "20", "40", "80", "100", "160"), k=K):
@@ -153,5 +153,5 @@ def test_error_budget_gives_the_spread_to_the_term_that_moves(tmp_path):
     assert sum(row["f0_pct"] for row in budget.values()) == pytest.approx(100, abs=1e-6)
 
     # f0 goes as 1/sqrt(C1 C2), with the board's 0.5 pF beside each
-    expected = math.sqrt((10 + 0.5) * (40 + 0.5) / ((11.2 + 0.5) * (44.8 + 0.5))) - 1
+    expected = math.sqrt((20 + 0.5) * (20 + 0.5) / ((22.4 + 0.5) * (22.4 + 0.5))) - 1
     assert budget["MIM capacitance"]["f0_shift_pct"] == pytest.approx(100 * expected, abs=0.05)
