@@ -24,6 +24,12 @@ SETTLE_WINDOW = 1e-6
 BURST_LEVEL = 0.05
 NOISE_BAND = (1e3, 100e6)
 THD_HARMONICS = range(2, 10)
+THD_F0_LEVELS = ("100", "200")
+THD_F0_OUTPUTS = ("lp", "bp", "hp")
+THD_F0_SETTLING = 5
+THD_F0_PERIODS = 4
+THD_F0_MATCH = 1e-3
+THD_F0_SETTLED_DB = -60
 
 
 class MeasureError(Exception):
@@ -154,30 +160,88 @@ def loop_margin(freq, loop):
 
 # distortion
 
-def distortion(time, source, output, samples=128):
+def drop_repeats(time, *vectors):
     step = np.diff(time)
     if np.any(step < 0):
         raise MeasureError("time scale goes backwards")
     keep = np.concatenate(([True], step > 0))
-    time, source, output = time[keep], source[keep], output[keep]
+    return (time[keep],) + tuple(vector[keep] for vector in vectors)
+
+
+def rising_edges(time, source):
+    """Times where source rises through its own mean."""
+    mean = np.trapezoid(source, time) / (time[-1] - time[0])
+    rising = np.flatnonzero((source[:-1] < mean) & (source[1:] >= mean))
+    return [crossing(time, source, mean, index, 1) for index in rising]
+
+
+def line_powers(time, output, start, period, periods, samples):
+    """Power spectrum of output over whole periods from start, bin k at k/(periods period)."""
+    uniform = start + period / samples * np.arange(periods * samples)
+    spectrum = np.fft.rfft(CubicSpline(time, output)(uniform)) / (periods * samples)
+    return np.abs(spectrum) ** 2
+
+
+def harmonic_distortion(power, periods):
+    harmonics = sum(power[h * periods] for h in THD_HARMONICS)
+    return 10 * math.log10(harmonics / power[periods]), 2 * math.sqrt(power[periods])
+
+
+def distortion(time, source, output, samples=128):
+    time, source, output = drop_repeats(time, source, output)
 
     # period from rising mean-crossings of the input in the second half
     late = time >= (time[0] + time[-1]) / 2
-    t, v = time[late], source[late]
-    mean = np.trapezoid(v, t) / (t[-1] - t[0])
-    rising = np.flatnonzero((v[:-1] < mean) & (v[1:] >= mean))
-    edges = [crossing(t, v, mean, index, 1) for index in rising]
+    edges = rising_edges(time[late], source[late])
     periods = len(edges) - 1
     if periods < 3:
         raise MeasureError(f"only {max(periods, 0)} whole input periods in the second half, need 3")
     period = (edges[-1] - edges[0]) / periods
+    return harmonic_distortion(line_powers(time, output, edges[0], period, periods, samples), periods)
 
-    # uniform resampling of the last whole periods
-    uniform = edges[0] + period / samples * np.arange(periods * samples)
-    spectrum = np.fft.rfft(CubicSpline(time, output)(uniform)) / (periods * samples)
-    power = np.abs(spectrum) ** 2
-    harmonics = sum(power[h * periods] for h in THD_HARMONICS)
-    return 10 * math.log10(harmonics / power[periods]), 2 * math.sqrt(power[periods])
+
+def distortion_at_f0(time, source, outputs, f0, swing, samples=128):
+    """THD and amplitude of each output over the last whole periods of a record driven at f0.
+
+    The deck runs THD_F0_SETTLING periods and then THD_F0_PERIODS more, all
+    at the f0 that its own ac run found, so the record must span exactly that
+    many periods of f0 and its input must run at f0 with the given swing.
+    """
+    time, source, *outputs = drop_repeats(time, source, *outputs)
+    count = THD_F0_SETTLING + THD_F0_PERIODS
+    span = (time[-1] - time[0]) * f0
+    if abs(span / count - 1) > THD_F0_MATCH:
+        raise MeasureError(f"record spans {span:.4f} periods of f0 = {f0:.6g} Hz, not the deck's {count}")
+
+    # input frequency from the settled part, against f0
+    settled = time >= time[0] + THD_F0_SETTLING / f0
+    edges = rising_edges(time[settled], source[settled])
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising input edges after {THD_F0_SETTLING} periods, need 3")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    if abs(frequency / f0 - 1) > THD_F0_MATCH:
+        raise MeasureError(f"input runs at {frequency:.6g} Hz, not at the band-pass f0 of {f0:.6g} Hz")
+
+    # last whole periods of the input, ending with the record
+    period = 1 / frequency
+    start = time[-1] - THD_F0_PERIODS * period
+    amplitude = harmonic_distortion(line_powers(time, source, start, period, THD_F0_PERIODS, samples),
+                                    THD_F0_PERIODS)[1]
+    if abs(2 * amplitude / swing - 1) > 0.02:
+        raise MeasureError(f"input swings {2e3 * amplitude:.1f} mVpp, not {1e3 * swing:.0f} mVpp")
+
+    # Power off the input's harmonics is a transient that has not died out,
+    # or an oscillation of its own, and either would leak into the harmonics.
+    results = []
+    for output in outputs:
+        power = line_powers(time, output, start, period, THD_F0_PERIODS, samples)
+        lines = power[THD_F0_PERIODS::THD_F0_PERIODS].sum()
+        residue_db = 10 * math.log10(max(power[1:].sum() - lines, np.finfo(float).tiny) / power[THD_F0_PERIODS])
+        if residue_db > THD_F0_SETTLED_DB:
+            raise MeasureError(f"output holds {residue_db:.1f} dBc off the input's harmonics, "
+                               f"above {THD_F0_SETTLED_DB} dBc, so it has not settled or oscillates")
+        results.append(harmonic_distortion(power, THD_F0_PERIODS))
+    return results
 
 
 # recovery
@@ -281,6 +345,29 @@ def thd_figures(directory):
     return {"thd_db": thd_db, "lp_amp_mv": amplitude * 1e3}
 
 
+def thd_f0_figures(directory):
+    directory = Path(directory)
+    ac = read_raw(directory / "thd_f0_ac.raw", ("v(bp)", "v(vin)"))
+    f0 = center_frequency(sweep(ac), transfer(ac, "v(bp)"))
+    figures = {"f0_mhz": f0 / 1e6}
+    for level in THD_F0_LEVELS:
+        path = directory / f"thd_f0_{level}.raw"
+        raw = read_raw(path, [f"v({name})" for name in THD_F0_OUTPUTS + ("vin",)])
+        if raw.names[0].lower() != "time":
+            raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
+        try:
+            results = distortion_at_f0(raw.scale, raw.vector("v(vin)"),
+                                       [raw.vector(f"v({name})") for name in THD_F0_OUTPUTS], f0,
+                                       int(level) * 1e-3)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        suffix = "" if level == THD_F0_LEVELS[0] else level
+        figures.update({f"{name}{suffix}_db": thd_db for name, (thd_db, _) in zip(THD_F0_OUTPUTS, results)})
+        if level == THD_F0_LEVELS[0]:
+            figures["worst_db"] = max(figures["lp_db"], figures["bp_db"])
+    return figures
+
+
 def noise_figures(directory, parts=()):
     raw = read_raw(Path(directory) / "noise.raw", ("frequency", "onoise_spectrum"))
     freq = sweep(raw)
@@ -352,6 +439,7 @@ BENCHES = {
     "tune": tune_figures,
     "qtune": qtune_figures,
     "thd": thd_figures,
+    "thd_f0": thd_f0_figures,
     "noise": noise_figures,
     "stab": stab_figures,
     "bandwidth": bandwidth_figures,
