@@ -19,10 +19,10 @@ locked_corner = $(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(TEMP),$(shell aw
 at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
-.PHONY: params model layout layout_plot ac thd tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split \
+.PHONY: params model layout layout_plot ac thd thd_f0 tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split \
 	sweeps sweep_responses sweep_f0 sweep_q sweep_thd sweep_noise sweep_mismatch record_signoff datasheet
 
-ac tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
+ac thd_f0 tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
 	$(call sim,$@)
 
 thd: $(GDS)
