@@ -17,11 +17,15 @@ SECOND_PEAK_DB = 20
 TUNE_BIASES = ("20", "160")
 QTUNE_BIASES = ("12.5", "25", "40", "70", "100")
 STAB_BIASES = ("20", "80", "160")
-SETTLE_RUNS = tuple((tuning, damping, ramp) for tuning in ("20", "160") for damping in ("12.5", "100")
-                    for ramp in ("slow", "fast"))
+SETTLE_BIASES = (("20", "12.5"), ("20", "100"), ("160", "12.5"), ("160", "100"), ("80", "40"))
+SETTLE_RUNS = tuple((tuning, damping, ramp) for tuning, damping in SETTLE_BIASES for ramp in ("slow", "fast"))
 SETTLE_QUIET = 3e-6
 SETTLE_WINDOW = 1e-6
+SETTLE_DRIFT = 0.02
 BURST_LEVEL = 0.05
+BURST_SWING = 0.2
+BURST_CYCLES = 10
+BURST_RESPONSE = 0.5
 NOISE_BAND = (1e3, 100e6)
 THD_HARMONICS = range(2, 10)
 THD_F0_LEVELS = ("100", "200")
@@ -246,6 +250,15 @@ def distortion_at_f0(time, source, outputs, f0, swing, samples=128):
 
 # recovery
 
+def burst_end(time, source):
+    """Index of the last input point off the final rest level, which ends the burst."""
+    rest = np.median(source[time >= time[-1] - SETTLE_WINDOW])
+    burst = np.flatnonzero(np.abs(source - rest) > BURST_LEVEL)
+    if not burst.size:
+        raise MeasureError(f"no burst in the input, which never leaves {rest:.3f} V by {BURST_LEVEL * 1e3:.0f} mV")
+    return burst[-1]
+
+
 def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDOW):
     """Peak-to-peak output over the last window, after at least quiet without a burst."""
     if np.any(np.diff(time) < 0):
@@ -253,12 +266,7 @@ def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDO
     if time[-1] - time[0] <= window:
         raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is no longer than the {window:.3g} s window")
 
-    # The burst ends where the input last stands off its final rest level.
-    rest = np.median(source[time >= time[-1] - window])
-    burst = np.flatnonzero(np.abs(source - rest) > BURST_LEVEL)
-    if not burst.size:
-        raise MeasureError(f"no burst in the input, which never leaves {rest:.3f} V by {BURST_LEVEL * 1e3:.0f} mV")
-    after = time[-1] - time[burst[-1]]
+    after = time[-1] - time[burst_end(time, source)]
     if after < quiet:
         raise MeasureError(f"record ends {after * 1e6:.2f} us after the burst, short of {quiet * 1e6:.2f} us of quiet")
 
@@ -266,6 +274,31 @@ def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDO
     if np.count_nonzero(late) < 10:
         raise MeasureError(f"only {np.count_nonzero(late)} points in the last {window * 1e6:.2f} us")
     return float(np.ptp(output[late]))
+
+
+def burst_response(time, output, source, f0, gain, rest):
+    """Output swing in the burst over the one that the ac gain at f0 predicts, and the final level less rest.
+
+    A filter stuck at a rail or cut off from its input is quiet at the end too,
+    which the residual swing alone would pass.
+    """
+    end = time[burst_end(time, source)]
+    inside = (time >= end - BURST_CYCLES / f0) & (time <= end)
+    if np.ptp(source[inside]) < 0.9 * BURST_SWING:
+        raise MeasureError(f"burst of {np.ptp(source[inside]) * 1e3:.1f} mVpp at the input, "
+                           f"not {BURST_SWING * 1e3:.0f} mVpp")
+    expected = gain * BURST_SWING
+    ratio = np.ptp(output[inside]) / expected
+    if ratio < BURST_RESPONSE:
+        raise MeasureError(f"bp swings {np.ptp(output[inside]) * 1e3:.1f} mVpp in the burst, under half of the "
+                           f"{expected * 1e3:.1f} mVpp that the ac gain of {gain:.3g} at f0 gives")
+
+    late = time >= time[-1] - SETTLE_WINDOW
+    level = np.trapezoid(output[late], time[late]) / (time[late][-1] - time[late][0])
+    if abs(level - rest) > SETTLE_DRIFT:
+        raise MeasureError(f"bp ends at {level:.4f} V, {(level - rest) * 1e3:+.1f} mV from its operating point "
+                           f"of {rest:.4f} V, beyond {SETTLE_DRIFT * 1e3:.0f} mV")
+    return float(ratio), float(level - rest)
 
 
 def settle_name(tuning, damping, ramp):
@@ -417,20 +450,40 @@ def bandwidth_figures(directory, biases=STAB_BIASES):
 
 
 def settle_figures(directory):
-    figures = {}
-    for run in SETTLE_RUNS:
-        path = Path(directory) / f"settle_{'_'.join(run)}.raw"
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such file, which the deck leaves out where its ac run finds no f0")
-        raw = read_raw(path, ("v(bp)", "v(vin)"))
-        if raw.names[0].lower() != "time":
-            raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
-        try:
-            swing = residual_swing(raw.scale, raw.vector("v(bp)"), raw.vector("v(vin)"))
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        figures[settle_name(*run)] = swing * 1e3
+    directory = Path(directory)
+    figures, ratios, drifts = {}, [], []
+    for tuning, damping in SETTLE_BIASES:
+        # f0, the band-pass gain there and the operating point of this bias
+        stem = f"settle_{tuning}_{damping}"
+        ac = read_raw(directory / f"{stem}_ac.raw", ("v(bp)", "v(vin)"))
+        freq = sweep(ac)
+        response = transfer(ac, "v(bp)")
+        f0 = center_frequency(freq, response)
+        gain = math.exp(at_frequency(freq, np.log(np.abs(response)), f0))
+        op = read_raw(directory / f"{stem}_op.raw", ("v(bp)",))
+        if len(op.scale) != 1:
+            raise MeasureError(f"{op.path}: {len(op.scale)} points, not the one of an operating point")
+        rest = float(op.vector("v(bp)")[0])
+
+        for ramp in ("slow", "fast"):
+            path = directory / f"{stem}_{ramp}.raw"
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file, which the deck leaves out where its ac run finds no f0")
+            raw = read_raw(path, ("v(bp)", "v(vin)"))
+            if raw.names[0].lower() != "time":
+                raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
+            time, bp, vin = raw.scale, raw.vector("v(bp)"), raw.vector("v(vin)")
+            try:
+                swing = residual_swing(time, bp, vin)
+                ratio, drift = burst_response(time, bp, vin, f0, gain, rest)
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            figures[settle_name(tuning, damping, ramp)] = swing * 1e3
+            ratios.append(ratio)
+            drifts.append(abs(drift))
     figures["settle_mv"] = max(figures.values())
+    figures["settle_burst_ratio"] = min(ratios)
+    figures["settle_from_op_mv"] = max(drifts) * 1e3
     return figures
 
 
