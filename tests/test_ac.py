@@ -53,6 +53,16 @@ def test_gain_error_is_the_worse_output(tmp_path, glp, ghp):
     assert result["gain_err_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
 
 
+@pytest.mark.parametrize("q", [0.366, 3.65])
+def test_passband_error_at_the_ends_of_the_q_range(tmp_path, q):
+    # an ideal biquad at Q = 0.37 already reads hp 0.83 dB low at 5 f0
+    result = ac_figures(run_ac(tmp_path, f0=9.5e6, q=q))
+    lp, _, hp = biquad(np.array([9.5e6 / 100, 5 * 9.5e6]), 9.5e6, q)
+    expected = max(abs(20 * math.log10(abs(lp[0]))), abs(20 * math.log10(abs(hp[1]))))
+    assert result["gain_err_db"] == pytest.approx(expected, abs=0.01)
+    assert (result["gain_err_db"] > 0.8) == (q < 1)
+
+
 @pytest.mark.parametrize("fstart,fstop", [("12meg", "1g"), ("10k", "8meg")])
 def test_sweep_must_bracket_f0(tmp_path, fstart, fstop):
     run_ac(tmp_path, fstart=fstart, fstop=fstop)
