@@ -17,13 +17,23 @@ SECOND_PEAK_DB = 20
 TUNE_BIASES = ("20", "160")
 QTUNE_BIASES = ("12.5", "25", "40", "70", "100")
 STAB_BIASES = ("20", "80", "160")
-SETTLE_RUNS = tuple((tuning, damping, ramp) for tuning in ("20", "160") for damping in ("12.5", "100")
-                    for ramp in ("slow", "fast"))
+SETTLE_BIASES = (("20", "12.5"), ("20", "100"), ("160", "12.5"), ("160", "100"), ("80", "40"))
+SETTLE_RUNS = tuple((tuning, damping, ramp) for tuning, damping in SETTLE_BIASES for ramp in ("slow", "fast"))
 SETTLE_QUIET = 3e-6
 SETTLE_WINDOW = 1e-6
+SETTLE_DRIFT = 0.02
 BURST_LEVEL = 0.05
+BURST_SWING = 0.2
+BURST_CYCLES = 10
+BURST_RESPONSE = 0.5
 NOISE_BAND = (1e3, 100e6)
 THD_HARMONICS = range(2, 10)
+THD_F0_LEVELS = ("100", "200")
+THD_F0_OUTPUTS = ("lp", "bp", "hp")
+THD_F0_SETTLING = 5
+THD_F0_PERIODS = 4
+THD_F0_MATCH = 1e-3
+THD_F0_SETTLED_DB = -60
 
 
 class MeasureError(Exception):
@@ -154,33 +164,100 @@ def loop_margin(freq, loop):
 
 # distortion
 
-def distortion(time, source, output, samples=128):
+def drop_repeats(time, *vectors):
     step = np.diff(time)
     if np.any(step < 0):
         raise MeasureError("time scale goes backwards")
     keep = np.concatenate(([True], step > 0))
-    time, source, output = time[keep], source[keep], output[keep]
+    return (time[keep],) + tuple(vector[keep] for vector in vectors)
 
-    # period from rising mean-crossings of the input in the second half
-    late = time >= (time[0] + time[-1]) / 2
-    t, v = time[late], source[late]
-    mean = np.trapezoid(v, t) / (t[-1] - t[0])
-    rising = np.flatnonzero((v[:-1] < mean) & (v[1:] >= mean))
-    edges = [crossing(t, v, mean, index, 1) for index in rising]
-    periods = len(edges) - 1
-    if periods < 3:
-        raise MeasureError(f"only {max(periods, 0)} whole input periods in the second half, need 3")
-    period = (edges[-1] - edges[0]) / periods
 
-    # uniform resampling of the last whole periods
-    uniform = edges[0] + period / samples * np.arange(periods * samples)
+def rising_edges(time, source):
+    """Times where source rises through its own mean."""
+    mean = np.trapezoid(source, time) / (time[-1] - time[0])
+    rising = np.flatnonzero((source[:-1] < mean) & (source[1:] >= mean))
+    return [crossing(time, source, mean, index, 1) for index in rising]
+
+
+def line_powers(time, output, start, period, periods, samples):
+    """Power spectrum of output over whole periods from start, bin k at k/(periods period)."""
+    uniform = start + period / samples * np.arange(periods * samples)
     spectrum = np.fft.rfft(CubicSpline(time, output)(uniform)) / (periods * samples)
-    power = np.abs(spectrum) ** 2
+    return np.abs(spectrum) ** 2
+
+
+def harmonic_distortion(power, periods):
     harmonics = sum(power[h * periods] for h in THD_HARMONICS)
     return 10 * math.log10(harmonics / power[periods]), 2 * math.sqrt(power[periods])
 
 
+def distortion(time, source, output, samples=128):
+    time, source, output = drop_repeats(time, source, output)
+
+    # period from rising mean-crossings of the input in the second half
+    late = time >= (time[0] + time[-1]) / 2
+    edges = rising_edges(time[late], source[late])
+    periods = len(edges) - 1
+    if periods < 3:
+        raise MeasureError(f"only {max(periods, 0)} whole input periods in the second half, need 3")
+    period = (edges[-1] - edges[0]) / periods
+    return harmonic_distortion(line_powers(time, output, edges[0], period, periods, samples), periods)
+
+
+def distortion_at_f0(time, source, outputs, f0, swing, samples=128):
+    """THD and amplitude of each output over the last whole periods of a record driven at f0.
+
+    The deck runs THD_F0_SETTLING periods and then THD_F0_PERIODS more, all
+    at the f0 that its own ac run found, so the record must span exactly that
+    many periods of f0 and its input must run at f0 with the given swing.
+    """
+    time, source, *outputs = drop_repeats(time, source, *outputs)
+    count = THD_F0_SETTLING + THD_F0_PERIODS
+    span = (time[-1] - time[0]) * f0
+    if abs(span / count - 1) > THD_F0_MATCH:
+        raise MeasureError(f"record spans {span:.4f} periods of f0 = {f0:.6g} Hz, not the deck's {count}")
+
+    # input frequency from the settled part, against f0
+    settled = time >= time[0] + THD_F0_SETTLING / f0
+    edges = rising_edges(time[settled], source[settled])
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising input edges after {THD_F0_SETTLING} periods, need 3")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    if abs(frequency / f0 - 1) > THD_F0_MATCH:
+        raise MeasureError(f"input runs at {frequency:.6g} Hz, not at the band-pass f0 of {f0:.6g} Hz")
+
+    # last whole periods of the input, ending with the record
+    period = 1 / frequency
+    start = time[-1] - THD_F0_PERIODS * period
+    amplitude = harmonic_distortion(line_powers(time, source, start, period, THD_F0_PERIODS, samples),
+                                    THD_F0_PERIODS)[1]
+    if abs(2 * amplitude / swing - 1) > 0.02:
+        raise MeasureError(f"input swings {2e3 * amplitude:.1f} mVpp, not {1e3 * swing:.0f} mVpp")
+
+    # Power off the input's harmonics is a transient that has not died out,
+    # or an oscillation of its own, and either would leak into the harmonics.
+    results = []
+    for output in outputs:
+        power = line_powers(time, output, start, period, THD_F0_PERIODS, samples)
+        lines = power[THD_F0_PERIODS::THD_F0_PERIODS].sum()
+        residue_db = 10 * math.log10(max(power[1:].sum() - lines, np.finfo(float).tiny) / power[THD_F0_PERIODS])
+        if residue_db > THD_F0_SETTLED_DB:
+            raise MeasureError(f"output holds {residue_db:.1f} dBc off the input's harmonics, "
+                               f"above {THD_F0_SETTLED_DB} dBc, so it has not settled or oscillates")
+        results.append(harmonic_distortion(power, THD_F0_PERIODS))
+    return results
+
+
 # recovery
+
+def burst_end(time, source):
+    """Index of the last input point off the final rest level, which ends the burst."""
+    rest = np.median(source[time >= time[-1] - SETTLE_WINDOW])
+    burst = np.flatnonzero(np.abs(source - rest) > BURST_LEVEL)
+    if not burst.size:
+        raise MeasureError(f"no burst in the input, which never leaves {rest:.3f} V by {BURST_LEVEL * 1e3:.0f} mV")
+    return burst[-1]
+
 
 def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDOW):
     """Peak-to-peak output over the last window, after at least quiet without a burst."""
@@ -189,12 +266,7 @@ def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDO
     if time[-1] - time[0] <= window:
         raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is no longer than the {window:.3g} s window")
 
-    # The burst ends where the input last stands off its final rest level.
-    rest = np.median(source[time >= time[-1] - window])
-    burst = np.flatnonzero(np.abs(source - rest) > BURST_LEVEL)
-    if not burst.size:
-        raise MeasureError(f"no burst in the input, which never leaves {rest:.3f} V by {BURST_LEVEL * 1e3:.0f} mV")
-    after = time[-1] - time[burst[-1]]
+    after = time[-1] - time[burst_end(time, source)]
     if after < quiet:
         raise MeasureError(f"record ends {after * 1e6:.2f} us after the burst, short of {quiet * 1e6:.2f} us of quiet")
 
@@ -202,6 +274,31 @@ def residual_swing(time, output, source, quiet=SETTLE_QUIET, window=SETTLE_WINDO
     if np.count_nonzero(late) < 10:
         raise MeasureError(f"only {np.count_nonzero(late)} points in the last {window * 1e6:.2f} us")
     return float(np.ptp(output[late]))
+
+
+def burst_response(time, output, source, f0, gain, rest):
+    """Output swing in the burst over the one that the ac gain at f0 predicts, and the final level less rest.
+
+    A filter stuck at a rail or cut off from its input is quiet at the end too,
+    which the residual swing alone would pass.
+    """
+    end = time[burst_end(time, source)]
+    inside = (time >= end - BURST_CYCLES / f0) & (time <= end)
+    if np.ptp(source[inside]) < 0.9 * BURST_SWING:
+        raise MeasureError(f"burst of {np.ptp(source[inside]) * 1e3:.1f} mVpp at the input, "
+                           f"not {BURST_SWING * 1e3:.0f} mVpp")
+    expected = gain * BURST_SWING
+    ratio = np.ptp(output[inside]) / expected
+    if ratio < BURST_RESPONSE:
+        raise MeasureError(f"bp swings {np.ptp(output[inside]) * 1e3:.1f} mVpp in the burst, under half of the "
+                           f"{expected * 1e3:.1f} mVpp that the ac gain of {gain:.3g} at f0 gives")
+
+    late = time >= time[-1] - SETTLE_WINDOW
+    level = np.trapezoid(output[late], time[late]) / (time[late][-1] - time[late][0])
+    if abs(level - rest) > SETTLE_DRIFT:
+        raise MeasureError(f"bp ends at {level:.4f} V, {(level - rest) * 1e3:+.1f} mV from its operating point "
+                           f"of {rest:.4f} V, beyond {SETTLE_DRIFT * 1e3:.0f} mV")
+    return float(ratio), float(level - rest)
 
 
 def settle_name(tuning, damping, ramp):
@@ -281,6 +378,29 @@ def thd_figures(directory):
     return {"thd_db": thd_db, "lp_amp_mv": amplitude * 1e3}
 
 
+def thd_f0_figures(directory):
+    directory = Path(directory)
+    ac = read_raw(directory / "thd_f0_ac.raw", ("v(bp)", "v(vin)"))
+    f0 = center_frequency(sweep(ac), transfer(ac, "v(bp)"))
+    figures = {"f0_mhz": f0 / 1e6}
+    for level in THD_F0_LEVELS:
+        path = directory / f"thd_f0_{level}.raw"
+        raw = read_raw(path, [f"v({name})" for name in THD_F0_OUTPUTS + ("vin",)])
+        if raw.names[0].lower() != "time":
+            raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
+        try:
+            results = distortion_at_f0(raw.scale, raw.vector("v(vin)"),
+                                       [raw.vector(f"v({name})") for name in THD_F0_OUTPUTS], f0,
+                                       int(level) * 1e-3)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        suffix = "" if level == THD_F0_LEVELS[0] else level
+        figures.update({f"{name}{suffix}_db": thd_db for name, (thd_db, _) in zip(THD_F0_OUTPUTS, results)})
+        if level == THD_F0_LEVELS[0]:
+            figures["worst_db"] = max(figures["lp_db"], figures["bp_db"])
+    return figures
+
+
 def noise_figures(directory, parts=()):
     raw = read_raw(Path(directory) / "noise.raw", ("frequency", "onoise_spectrum"))
     freq = sweep(raw)
@@ -330,20 +450,40 @@ def bandwidth_figures(directory, biases=STAB_BIASES):
 
 
 def settle_figures(directory):
-    figures = {}
-    for run in SETTLE_RUNS:
-        path = Path(directory) / f"settle_{'_'.join(run)}.raw"
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such file, which the deck leaves out where its ac run finds no f0")
-        raw = read_raw(path, ("v(bp)", "v(vin)"))
-        if raw.names[0].lower() != "time":
-            raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
-        try:
-            swing = residual_swing(raw.scale, raw.vector("v(bp)"), raw.vector("v(vin)"))
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        figures[settle_name(*run)] = swing * 1e3
+    directory = Path(directory)
+    figures, ratios, drifts = {}, [], []
+    for tuning, damping in SETTLE_BIASES:
+        # f0, the band-pass gain there and the operating point of this bias
+        stem = f"settle_{tuning}_{damping}"
+        ac = read_raw(directory / f"{stem}_ac.raw", ("v(bp)", "v(vin)"))
+        freq = sweep(ac)
+        response = transfer(ac, "v(bp)")
+        f0 = center_frequency(freq, response)
+        gain = math.exp(at_frequency(freq, np.log(np.abs(response)), f0))
+        op = read_raw(directory / f"{stem}_op.raw", ("v(bp)",))
+        if len(op.scale) != 1:
+            raise MeasureError(f"{op.path}: {len(op.scale)} points, not the one of an operating point")
+        rest = float(op.vector("v(bp)")[0])
+
+        for ramp in ("slow", "fast"):
+            path = directory / f"{stem}_{ramp}.raw"
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file, which the deck leaves out where its ac run finds no f0")
+            raw = read_raw(path, ("v(bp)", "v(vin)"))
+            if raw.names[0].lower() != "time":
+                raise MeasureError(f"{path}: scale is {raw.names[0]}, not time")
+            time, bp, vin = raw.scale, raw.vector("v(bp)"), raw.vector("v(vin)")
+            try:
+                swing = residual_swing(time, bp, vin)
+                ratio, drift = burst_response(time, bp, vin, f0, gain, rest)
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            figures[settle_name(tuning, damping, ramp)] = swing * 1e3
+            ratios.append(ratio)
+            drifts.append(abs(drift))
     figures["settle_mv"] = max(figures.values())
+    figures["settle_burst_ratio"] = min(ratios)
+    figures["settle_from_op_mv"] = max(drifts) * 1e3
     return figures
 
 
@@ -352,6 +492,7 @@ BENCHES = {
     "tune": tune_figures,
     "qtune": qtune_figures,
     "thd": thd_figures,
+    "thd_f0": thd_f0_figures,
     "noise": noise_figures,
     "stab": stab_figures,
     "bandwidth": bandwidth_figures,
