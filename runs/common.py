@@ -49,7 +49,7 @@ SHORTEST_BENCHES = {
     "cccii": "one CCCII at IB = 40, 80 and 160 uA",
     "ddcc": "the DDCC with R1 and its loads",
     "power": "supply power and bias pin headroom",
-    "settle": "power-up, burst and quiet at the four bias ends",
+    "settle": "power-up, burst and quiet at the four bias ends and the default biases",
 }
 
 FIGURE_LINE = re.compile(r"(\w+) ([^:]+): (.*)")
