@@ -20,7 +20,7 @@ at = --at ib1=$(IB1) --at ib2=$(IB2) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),-
 sim = signoff sim $(CONFIG) $(1) --corner $(locked_corner) --samples 0 $(at)
 
 .PHONY: params model layout layout_plot ac thd thd_f0 tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc test signoff crossings mismatch_split \
-	sweeps sweep_responses sweep_f0 sweep_q sweep_thd sweep_noise sweep_mismatch record_signoff datasheet
+	sweeps sweep_responses sweep_f0 sweep_q sweep_thd sweep_noise sweep_mismatch record_signoff record_schematic datasheet
 
 ac thd_f0 tune qtune noise power stab bandwidth bandwidth_default settle offset cccii ddcc: $(GDS)
 	$(call sim,$@)
@@ -73,6 +73,10 @@ sweeps: $(GDS)
 FROM ?= build/signoff
 record_signoff:
 	$(PYTHON) runs/record_signoff.py --from $(FROM) $(CONFIGS)
+
+# every bench that a row reads, on the schematic at the locked corners, into runs/schematic_sasbiq.csv
+record_schematic: $(GDS)
+	$(PYTHON) runs/record_signoff.py --schematic -j 4
 
 # doc/datasheet.md and its plots from the records in runs/, with no simulation
 datasheet:

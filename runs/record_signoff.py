@@ -1,6 +1,8 @@
-"""Copy the figures of the last whole signoff run into runs/signoff_CONFIG.csv.
+"""Copy the figures of the last whole signoff run into runs/signoff_CONFIG.csv,
+or run the same benches on every cell's schematic into runs/schematic_sasbiq.csv.
 
     python3 runs/record_signoff.py [--from build/signoff] [CONFIG ...]
+    python3 runs/record_signoff.py --schematic [-j CORES]
 """
 
 import argparse
@@ -22,6 +24,8 @@ sys.path.insert(0, str(ROOT / "runs"))
 from common import tree  # noqa: E402
 
 CONFIGS = ("sasbiq", "sasbiq_core")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SCHEMATIC_OUT = "build/schematic"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 HISTORY = 300
 
@@ -136,13 +140,63 @@ def record(name, source, config, command):
     return text.getvalue()
 
 
+def schematic_run(cores):
+    """Every bench of signoff/sasbiq.toml that a row reads, on the schematic at the locked corners."""
+    config = "signoff/sasbiq.toml"
+    benches = sorted({spec["figure"].split(".")[0] for spec in spec_rows(config)
+                      if not spec.get("samples")})
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(CORNERS), "--schematic",
+               "--samples", "0", "-j", str(cores), "--out", SCHEMATIC_OUT]
+    started = tree()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    values = ROOT / SCHEMATIC_OUT / "spec" / "values.csv"
+    if not values.is_file():
+        raise RecordError(f"{' '.join(command)} wrote no values.csv (exit {result.returncode}): "
+                          f"{result.stderr.strip()[-300:]}")
+    rows = read_rows(values, config)
+    found = {row["row"] for row in rows}
+    missing = [spec["name"] for spec in spec_rows(config) if spec["name"] not in found and not spec.get("samples")]
+
+    text = io.StringIO()
+    text.write(f"# Figures of every bench of {config} on the schematic, at the locked corners\n")
+    text.write("# written by: make record_schematic (python3 runs/record_signoff.py --schematic)\n")
+    text.write(f"# command: {' '.join(command)}\n")
+    text.write(f"# tree: {started}\n")
+    text.write(f"# exit: {result.returncode} (1 where a row is missed at some corner), "
+               f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC\n")
+    text.write("# netlist: sch is every cell's schematic, as the cells.spice of each bench's run folder shows\n")
+    for row in missing:
+        text.write(f"# not measured: {row}\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for row in rows:
+        writer.writerow([row[column] for column in COLUMNS])
+    return text.getvalue()
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 runs/record_signoff.py", description=__doc__.splitlines()[0])
     parser.add_argument("configs", nargs="*", metavar="CONFIG", help="sasbiq, sasbiq_core or both (the default)")
     parser.add_argument("--from", dest="source", type=Path, default=Path("build/signoff"),
                         help="the folder that holds the run folders of signoff run")
     parser.add_argument("--runs", type=Path, default=ROOT / "runs", help="where the records go")
+    parser.add_argument("--schematic", action="store_true",
+                        help="run the benches on the schematic and record them, in place of a whole run")
+    parser.add_argument("-j", dest="cores", default="4", help="signoff sim's parallel runs, with --schematic")
     args = parser.parse_args()
+    if args.schematic:
+        if args.configs:
+            parser.error("--schematic records signoff/sasbiq.toml alone and takes no CONFIG")
+        os.chdir(ROOT)
+        try:
+            text = schematic_run(args.cores)
+        except RecordError as error:
+            print(f"record_signoff: schematic: {error}; nothing is recorded", file=sys.stderr)
+            return 1
+        path = args.runs.resolve() / "schematic_sasbiq.csv"
+        path.write_text(text)
+        print(f"record_signoff: wrote {path}")
+        return 0
     configs = args.configs or CONFIGS
     for name in configs:
         if name not in CONFIGS:

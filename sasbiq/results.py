@@ -77,6 +77,28 @@ def read_values(values_csv, config):
             for record in read_rows(values_csv, config)]
 
 
+def read_record(path):
+    """A committed record of runs/: its figures as read_values gives them, and the run that made it."""
+    lines = Path(path).read_text().splitlines()
+    header = {}
+    for line in lines:
+        if line.startswith("# ") and ": " in line:
+            key, text = line[2:].split(": ", 1)
+            header.setdefault(key, text)
+    if "command" not in header or "tree" not in header:
+        sys.exit(f"results: {path} names no command or tree")
+    body = [line for line in lines if not line.startswith("#")]
+    values = []
+    for record in csv.DictReader(body):
+        try:
+            values.append(((record["row"], record["where"]), (float(record["value"]), record["netlist"])))
+        except (KeyError, TypeError, ValueError):
+            sys.exit(f"results: {path} has an unreadable line {record}")
+    if not values:
+        sys.exit(f"results: {path} holds no figures")
+    return values, f"`{header['command']}` on the tree {header['tree']} ({path})"
+
+
 def cell(spec, values, where):
     if where != "mismatch" and where not in spec.get("corners", CORNERS):
         return ""
@@ -95,11 +117,11 @@ def table(config, values_csv, report, label, schematic=None):
     schematic run's where one is given."""
     values = read_values(values_csv, config)
     errors = unmeasured(report, {key[0] for key, _ in values})
-    compared = read_values(schematic[0], config) if schematic else []
+    compared, compared_label = read_record(schematic) if schematic else ([], "")
 
     intro = f"Figures of {label}."
     if schematic:
-        intro += f" Beside them, where it ran, {schematic[1]}."
+        intro += f" Beside them, where it ran, {compared_label}."
     lines = [intro + " sch marks a schematic simulation and ext the extracted core, a miss is marked "
              "*missed*, and a blank cell gave no figure in that run.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | mismatch |",
@@ -120,17 +142,13 @@ def table(config, values_csv, report, label, schematic=None):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--schematic", type=Path, metavar="VALUES_CSV",
-                        help="values.csv of a signoff sim --schematic run, shown beside the whole run")
-    parser.add_argument("--schematic-label", default="",
-                        help="the command and tree of that run, as the table names it")
+    parser.add_argument("--schematic", type=Path, metavar="RECORD", default=Path("runs/schematic_sasbiq.csv"),
+                        help="the record of a schematic run (make record_schematic), shown beside the whole run")
     args = parser.parse_args()
     config = Path("signoff/sasbiq.toml")
     values_csv = Path("build/signoff/sasbiq/spec/values.csv")
     report = Path("build/signoff/sasbiq/report.json")
-    if args.schematic and not args.schematic_label:
-        sys.exit("results: --schematic needs --schematic-label naming its run")
-    for needed in (values_csv, report) + ((args.schematic,) if args.schematic else ()):
+    for needed in (values_csv, report, args.schematic):
         if not needed.is_file():
             sys.exit(f"results: {needed} is missing; run signoff run {config} first")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
@@ -144,7 +162,7 @@ def main():
         sys.exit("results: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, report, label, args.schematic and (args.schematic, args.schematic_label))}\n{END}{tail}")
+    readme.write_text(f"{head}{BEGIN}\n{table(config, values_csv, report, label, args.schematic)}\n{END}{tail}")
 
 
 if __name__ == "__main__":

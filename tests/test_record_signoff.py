@@ -76,3 +76,41 @@ def test_missing_run_folder_is_refused(tmp_path):
     result = record(tmp_path / "nothing", tmp_path / "runs")
     assert result.returncode == 1
     assert "report.json is missing" in result.stderr
+
+
+SCHEMATIC_RECORD = """# Figures of every bench of signoff/sasbiq.toml on the schematic, at the locked corners
+# command: signoff sim signoff/sasbiq.toml ac --corner tt --schematic --samples 0
+# tree: 1234567
+row,where,value,unit,netlist
+f0,tt,9.58,MHz,sch
+passband_q,tt ib2=1.25e-05,0.44,dB,sch
+"""
+
+
+def test_schematic_record_is_read_with_its_run(tmp_path):
+    from sasbiq.results import read_record
+    path = tmp_path / "schematic_sasbiq.csv"
+    path.write_text(SCHEMATIC_RECORD)
+    values, label = read_record(path)
+    assert values == [(("f0", "tt"), (9.58, "sch")), (("passband_q", "tt ib2=1.25e-05"), (0.44, "sch"))]
+    assert "on the tree 1234567" in label and "--schematic" in label
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("# tree: 1234567\n", ""),
+    lambda text: text.replace("9.58", "nine"),
+    lambda text: text.split("row,")[0],
+])
+def test_schematic_record_without_tree_or_figures_is_refused(tmp_path, edit):
+    from sasbiq.results import read_record
+    path = tmp_path / "schematic_sasbiq.csv"
+    path.write_text(edit(SCHEMATIC_RECORD))
+    with pytest.raises(SystemExit):
+        read_record(path)
+
+
+def test_schematic_record_takes_no_config(tmp_path):
+    result = subprocess.run([sys.executable, "runs/record_signoff.py", "--schematic", "sasbiq"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "takes no CONFIG" in result.stderr
