@@ -28,6 +28,41 @@ if idd_tran < 1e-6
   set failed = 1
 end
 
+* headroom of the signal devices at the end of the power-up
+* Extraction renumbers the devices, so we take their names from the
+* simulator's own flat listing. Three kinds are left out: a device with its
+* gate on its drain (a diode, saturated by construction) or on its source (a
+* dummy, which carries nothing), told by Vgs = Vds or Vgs = 0 within 1 mV of
+* series-resistance drop, and the triode replicas of the cascode bias cells,
+* which carry DC only, sit in triode by design and are the only devices on
+* the nets named tr*.
+listing r > ddcc_listing.txt
+set devices = ( `grep -v 'xd[.]tr' ddcc_listing.txt | grep -o 'm[.]xd[.][^ ]*'` )
+let spare = 1
+let counted = 0
+set worst = none
+foreach device $devices
+  let vds = @{$device}[vds]
+  let vgs = @{$device}[vgs]
+  let margin = abs(vds) - abs(@{$device}[vdsat])
+  if abs(vgs) > 1e-3
+    if abs(vgs - vds) > 1e-3
+      let counted = counted + 1
+      if margin < spare
+        let spare = margin
+        set worst = $device
+      end
+    end
+  end
+end
+if counted < 20
+  echo "too few DDCC devices found for the headroom"
+  set failed = 1
+end
+let spare_mv = 1000 * spare
+set spare_mv = "$&spare_mv"
+echo "least headroom in $worst"
+
 * a failed op becomes a transient one, so it must agree with the power-up
 op
 let idd_op = -i(vddd)
@@ -133,6 +168,7 @@ if $failed = 0
   echo "x_offset_mv = $&x_offset_mv"
   echo "idd_ua = $&idd_ua"
   echo "input_range_mv = $&input_range_mv"
+  echo "spare_mv = $spare_mv"
 end
 .endc
 .end

@@ -7,21 +7,29 @@ XMB0 bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64
 XMB1 nb bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA into the NMOS reference
 XMB2 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 1 uA/um, sets every NMOS source
 
-* cascode biases, each a replica over a resistor drop
-* The replica branches run at 5 uA, half of the first sizing, at the same
-* densities, so every cascode gate stays where it was and 20 uA are saved.
+* cascode biases
+* The fold cascodes sit on a resistor drop over a replica of the cascode. The
+* current-sensing cascodes take their gates from a low-voltage cascode cell:
+* a replica of the device that they protect, held in triode by the cascode
+* replica's gate, under a diode replica of the cascode. Its drain voltage
+* follows the protected device's saturation voltage over the corners, where
+* a fixed drop did not fit both ss_cold and ff_hot.
 XMB3 pcas nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 5 uA
 XMB4 pcas pcas rpc vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; replica of MPC1 at its density
-XRPC vdd rpc vss sky130_fd_pr__res_high_po w=1.41 l=259.2   ; 0.3 V, keeps MF1 and MF2 saturated
+XRPC vdd rpc vss sky130_fd_pr__res_high_po w=1.41 l=240   ; 0.28 V, leaves MPC2 room above node a at ff_hot
 XMB5 ncas bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 5 uA
-XMB6 ncas ncas rnc vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; replica of MNC1 at its density
-XRNC rnc vss vss sky130_fd_pr__res_high_po w=1.41 l=129.2   ; 0.15 V for MNL1 and MNL2
+XMB6 ncas ncas trl vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; replica of MNC1 at its density
+XMB12A trl ncas trl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; MNL1 replica, two in series for W/L
+XMB12B trl1 ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB7 pcz nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 5 uA
-XMB8 pcz pcz rpz vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; L as the Z cascodes, denser than PC1
-XRPZ vdd rpz vss sky130_fd_pr__res_high_po w=1.41 l=171.2   ; 0.2 V, sets the X current limit
+XMB8 pcz pcz trp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16   ; two fingers of PC1, at its density
+XMB11 trp pcz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; P1 replica, centres P1 and PC1 at ff_hot
 XMB9 ncz bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 5 uA
-XMB10 ncz ncz rnz vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; L as the Z cascodes, denser than NC1
-XRNZ rnz vss vss sky130_fd_pr__res_high_po w=1.41 l=171.2   ; 0.2 V, as XRPZ
+XMB10 ncz ncz trn vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08   ; replica of NC1 at its density
+XMB13A trn ncz trn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; N1 replica, four in series for W/L
+XMB13B trn1 ncz trn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB13C trn2 ncz trn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB13D trn3 ncz vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pairs, split tails and degeneration
 * Pair B runs 1.2 times the current of pair A, with XRSB longer to match the
@@ -63,33 +71,38 @@ XMN pd gn x x sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 nf=6 ad=8.7 as=11.6 pd=61.
 XMP nd gp x x sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74   ; own n-well on x
 
 * output current sensing, low-voltage cascode diodes
-XP1 ps1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   ; short for a fast sensing node, wide for the X current limit
-XPC1 pd pcz ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; long against barrier lowering in the copies
-XN1 ns1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; as XP1
-XNC1 nd ncz ns1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; as XPC1
+* The copies' cascodes run at twice the density of PC1 and PC2. PC1 sees
+* about 0.2 V and the copies' cascodes 0.5 V or more, which at L = 0.35
+* lowers their Vsg, and at equal densities every copy read up to 2 % high,
+* most at ff_hot. Twice the density leaves the Z gains 1 to 2 % low and
+* flat over the corners.
+XP1 ps1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.7 nf=6 ad=12.18 as=16.24 pd=85.74 ps=114.32   ; long for threshold at ff_hot, wide for room at ss_cold
+XPC1 pd pcz ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54   ; short and sparse, for a low saturation voltage
+XN1 ns1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; short for a fast sensing node, wide for the X current limit
+XNC1 nd ncz ns1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; long against barrier lowering in the copies
 
 * Z+ copies
-XPZP pz1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32   ; 1:1 with P1
-XPCZP zp pcz pz1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; as PC1
+XPZP pz1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.7 nf=6 ad=12.18 as=16.24 pd=85.74 ps=114.32   ; 1:1 with P1
+XPCZP zp pcz pz1 vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=12 ad=26.1 as=30.45 pd=183.48 ps=214.06   ; half the width of PC1, see above
 XNZP nz1 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; 1:1 with N1
 XNCZP zp ncz nz1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; as NC1
 
 * inverting mirrors for Z-
-XPZI pz2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16   ; half current
-XPCZI nd2 pcz pz2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; as PC1
+XPZI pz2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.7 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16   ; half current
+XPCZI nd2 pcz pz2 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32   ; as PCZP
 XN2 ns2 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16   ; half of N1
 XNC2 nd2 ncz ns2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; as NC1
 XNZI nz2 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16   ; half current
 XNCZI pd2 ncz nz2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; as NC1
-XP2 ps2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16   ; half of P1
-XPC2 pd2 pcz ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; as PC1
+XP2 ps2 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.7 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16   ; half of P1
+XPC2 pd2 pcz ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=12 ad=26.1 as=30.45 pd=183.48 ps=214.06   ; as PC1
 
 * Z- copies
 * Z- is drawn at 4/3 of the X current. Both CCCIIs return their X current
 * through a Z- that lags, which leaves a residue into vcm in phase with hp, and
 * the extra third cancels it at f0.
-XPZN pz3 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9   ; 4/3 of P1, see above
-XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=53.33 l=1 nf=4 ad=7.733 as=11.6 pd=54.49 ps=81.74   ; 4/3 of PC1
+XPZN pz3 pd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=8 ad=16.24 as=20.3 pd=114.32 ps=142.9   ; 4/3 of P1, see above
+XPCZN zn pcz pz3 vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22   ; 4/3 of PCZP
 XNZN nz3 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   ; 4/3 of N1
 XNCZN zn ncz nz3 vss sky130_fd_pr__nfet_01v8_lvt w=26.67 l=1 nf=2 ad=3.867 as=7.733 pd=27.25 ps=54.49   ; 4/3 of NC1
 
