@@ -268,14 +268,20 @@ proc draw_sasbiq_ddcc {} {
     set x [ddcc_group $nfet 5 1 1 vss [expr {$x + 0.6}] {
         {XMB3 {vss pcas} nb} {XMB7 {vss pcz} nb}
     }]
-    set x [ddcc_group $nfet 1.5 0.5 1 vss [expr {$x + 0.6}] {{XMB6 {rnc ncas} ncas}}]
-    set x [ddcc_group $nfet 1 1 1 vss [expr {$x + 0.6}] {{XMB10 {rnz ncz} ncz}}]
-    set top [ddcc_channel 1 {sa1 sa2 sb1 sb2 gp nb pcas pcz rnc ncas rnz ncz vss y1 y2 y3 xs}]
+    set x [ddcc_group $nfet 1.5 0.5 1 vss [expr {$x + 0.6}] {{XMB6 {trl ncas} ncas}}]
+    set x [ddcc_group $nfet 0.42 0.5 1 vss [expr {$x + 0.6}] {
+        {XMB12A {trl1 trl} ncas} {XMB12B {vss trl1} ncas}
+    }]
+    set x [ddcc_group $nfet 1.75 1 1 vss [expr {$x + 0.6}] {{XMB10 {trn ncz} ncz}}]
+    set x [ddcc_group $nfet 0.42 0.25 1 vss [expr {$x + 0.6}] {
+        {XMB13A {trn1 trn} ncz} {XMB13B {trn2 trn1} ncz} {XMB13C {trn3 trn2} ncz} {XMB13D {vss trn3} ncz}
+    }]
+    set top [ddcc_channel 1 {sa1 sa2 sb1 sb2 gp nb pcas pcz trl1 trl ncas trn3 trn2 trn1 trn ncz vss y1 y2 y3 xs}]
 
     # row 1: input pairs in one deep n-well, a p-well per device piece.
-    # Each pair is ABBA along the row, so XM2x's two pieces share the
-    # middle p-well and XM1x's pieces sit in the outer two. The dummies
-    # at the ends have p-wells of their own on vss.
+    # Each pair is ABBA along the row, and every piece, the two middle ones
+    # too, sits alone in its compartment, so each sees the same n-well walls
+    # on both sides. The dummies at the ends have p-wells of their own on vss.
     ddcc_row [expr {$top + 1.4}] 1 2
     set x [expr {$left + 3.0}]
     set wells {}
@@ -283,11 +289,12 @@ proc draw_sasbiq_ddcc {} {
         A 8 XM1A XM2A y1 y2 sa1 sa2
         B 9.6 XM1B XM2B y3 xs sb1 sb2
     } {
-        # dummy, A, B B, A, dummy, each compartment on its body net
+        # dummy, A, B, B, A, dummy, each compartment on its body net
         set compartments [list \
             vss [list [list XD${pair}1 {vss vss} vss]] \
             $s1 [list [list ${one}_1 [list $s1 d1] $gone]] \
-            $s2 [list [list ${two}_1 [list $s2 d2] $gtwo] [list ${two}_2 [list $s2 d2] $gtwo]] \
+            $s2 [list [list ${two}_1 [list $s2 d2] $gtwo]] \
+            $s2 [list [list ${two}_2 [list $s2 d2] $gtwo]] \
             $s1 [list [list ${one}_2 [list $s1 d1] $gone]] \
             vss [list [list XD${pair}2 {vss vss} vss]]]
         foreach {body units} $compartments {
@@ -342,12 +349,14 @@ proc draw_sasbiq_ddcc {} {
         lappend units [list XMN_$k {x pd} gn]
     }
     set x [ddcc_group $nfet 10 0.18 1 x $x $units]
+    set follower_end $x
     lappend wells [list $start $x]
     ddcc_deep_well $wells $::ddcc_top
     # the deep n-well keeps 4.5 um from the PMOS wells above
-    set top [ddcc_channel 4 {vdd x pd gp pd+ pd2 pcz a} 6.6]
+    set top [ddcc_channel 4 {vdd x pd gp pd+ pd2 a} 6.6]
 
-    # row 4: P side of the current sensing, and the two PMOS on own wells
+    # row 4: P side of the current sensing, and the two PMOS on own wells,
+    # XMP ending above XMN
     ddcc_row $top 4 5
     set units {}
     foreach k {1 2 3 4} {
@@ -362,20 +371,40 @@ proc draw_sasbiq_ddcc {} {
     foreach k {5 6 7 8} {
         lappend units [list XPZN_$k {vdd pz3} pd2]
     }
-    set x [ddcc_group $pfet 7 0.35 1 vdd $left $units]
-    set x [ddcc_group $pfet 10 1 2 vdd [expr {$x + 0.6}] {
-        {XPCZI {pz2 nd2 pz2} pcz} {XPC1_1 {ps1 pd ps1} pcz} {XPCZP_1 {pz1 zp pz1} pcz}
-        {XPCZP_2 {pz1 zp pz1} pcz} {XPC1_2 {ps1 pd ps1} pcz} {XPC2 {ps2 pd2 ps2} pcz}
-    }]
-    set x [ddcc_group $pfet 13.335 1 4 vdd [expr {$x + 0.6}] {{XPCZN {pz3 zn pz3 zn pz3} pcz}}]
+    set x [ddcc_group $pfet 14 0.7 1 vdd $left $units]
     rect nwell [expr {$left - 0.265}] [expr {$::ddcc_base - 0.265}] \
         [expr {$x + 0.265}] [expr {$::ddcc_top + 0.265}]
-    set x [ddcc_group $pfet 11.25 0.35 2 gn [expr {$x + 2.0}] {{XM3 {gn vss gn} a}}]
+    set xmp_width [dict get [ddcc_mos_geom $pfet 14 0.35 4] width]
+    set xm3_width [dict get [ddcc_mos_geom $pfet 11.25 0.35 2] width]
+    set x [expr {$follower_end - $xmp_width - 2.0 - $xm3_width}]
+    set x [ddcc_group $pfet 11.25 0.35 2 gn $x {{XM3 {gn vss gn} a}}]
     set x [ddcc_group $pfet 14 0.35 4 x [expr {$x + 2.0}] {{XMP {x nd x nd x} gp}}]
-    set top [ddcc_channel 5 {ps1 pz1 pz2 ps2 pz3 zp nd2 zn x nd gn vss pd pd2 vdd bias pcas pcz}]
+    set top [ddcc_channel 5 {ps1 pz1 pz2 ps2 pz3 x nd gn vss vdd pcz}]
 
-    # row 5: folded cascode and bias sources
+    # row 5: the sensing cascodes, under each P unit's column order
     ddcc_row $top 5 6
+    set units {}
+    foreach k {1 2 3 4} {
+        lappend units [list XPCZN_$k {pz3 zn pz3} pcz]
+    }
+    foreach k {1 2 3} {
+        lappend units [list XPC2_[expr {2 * $k - 1}] {ps2 pd2 ps2} pcz] \
+            [list XPCZI_$k {pz2 nd2 pz2} pcz] [list XPC2_[expr {2 * $k}] {ps2 pd2 ps2} pcz]
+    }
+    foreach k {1 2 3 4 5 6} {
+        lappend units [list XPC1_[expr {2 * $k - 1}] {ps1 pd ps1} pcz] \
+            [list XPCZP_$k {pz1 zp pz1} pcz] [list XPC1_[expr {2 * $k}] {ps1 pd ps1} pcz]
+    }
+    foreach k {5 6 7 8} {
+        lappend units [list XPCZN_$k {pz3 zn pz3} pcz]
+    }
+    set x [ddcc_group $pfet 15 0.35 2 vdd $left $units]
+    rect nwell [expr {$left - 0.265}] [expr {$::ddcc_base - 0.265}] \
+        [expr {$x + 0.265}] [expr {$::ddcc_top + 0.265}]
+    set top [ddcc_channel 6 {ps1 pz1 pz2 ps2 pz3 pd zp nd2 pd2 zn vdd bias pcas pcz}]
+
+    # row 6: folded cascode and bias sources
+    ddcc_row $top 6 7
     set units [list {XDF1 {vdd vdd vdd} vdd}]
     foreach {k a b} {1 A B 2 B A 3 A B 4 B A} {
         foreach side [list $a $b] {
@@ -393,41 +422,39 @@ proc draw_sasbiq_ddcc {} {
     set x [ddcc_group $pfet 8 1 1 vdd $x {{XMB1 {vdd nb} bias}}]
     set x [ddcc_group $pfet 4 1 1 vdd [expr {$x + 0.6}] {{XMB5 {vdd ncas} bias} {XMB9 {vdd ncz} bias}}]
     set x [ddcc_group $pfet 2.5 0.5 1 vdd [expr {$x + 0.6}] {{XMB4 {rpc pcas} pcas}}]
-    set x [ddcc_group $pfet 2 1 1 vdd [expr {$x + 0.6}] {{XMB8 {rpz pcz} pcz}}]
+    set x [ddcc_group $pfet 15 0.35 2 vdd [expr {$x + 0.6}] {{XMB8 {trp pcz trp} pcz}}]
+    set x [ddcc_group $pfet 6 0.7 1 vdd [expr {$x + 0.6}] {{XMB11 {vdd trp} pcz}}]
     # cascodes at the east end, next to the followers that node a drives
     set x [ddcc_group $pfet 5 0.5 2 vdd [expr {$x + 0.6}] {
         {XMPC1_1 {d1 e1 d1} pcas} {XMPC2_1 {d2 a d2} pcas} {XMPC2_2 {d2 a d2} pcas}
         {XMPC1_2 {d1 e1 d1} pcas} {XMPC1_3 {d1 e1 d1} pcas} {XMPC2_3 {d2 a d2} pcas}
     }]
     rect nwell [expr {$left - 0.265}] [expr {$::ddcc_base - 0.265}] [expr {$x + 0.265}] [expr {$::ddcc_top + 0.265}]
-    set top [ddcc_channel 6 {d1 d2 e1 gn bias nb ncas ncz pcas pcz a rpc rpz vdd rpc+ rpz+ a+ rnc vss rnz sa1 sb1 cz}]
+    set top [ddcc_channel 7 {d1 d2 e1 gn bias nb ncas ncz pcas pcz a rpc trp vdd rpc+ a+ sa1 sb1 cz}]
 
-    # row 6: bias and degeneration resistors, and the compensation
-    ddcc_row $top 6 7
-    set x [ddcc_resistor XRPC $left 43.2 6 rpc vdd]
-    set x [ddcc_resistor XRPZ [expr {$x + 0.6}] 42.8 4 rpz vdd]
-    set x [ddcc_resistor XRNC [expr {$x + 0.6}] 43.065 3 rnc vss]
-    set x [ddcc_resistor XRNZ [expr {$x + 0.6}] 42.8 4 rnz vss]
+    # row 7: the fold cascodes' bias resistor, degeneration and compensation
+    ddcc_row $top 7 8
+    set x [ddcc_resistor XRPC $left 40 6 rpc vdd]
     set x [ddcc_resistor XRSA [expr {$x + 0.6}] 26.1 1 sa1 sa2]
     set x [ddcc_resistor XRSB [expr {$x + 0.6}] 28.55 1 sb1 sb2]
     set x [ddcc_resistor XRZ [expr {$left + 66.0}] 38 1 cz vss]
     set cap_x [expr {$x + 1.5}]
     set cap_y [expr {$::ddcc_base + 2.0}]
     device XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y 0 w 4.5 l 4.5
-    set top [ddcc_channel 7 {vss sa2 sb2}]
+    set top [ddcc_channel 8 {vss sa2 sb2}]
 
     ddcc_draw_taps
 
     # compensation cap: top plate down on met4 to a pad that meets the
     # a trunk, bottom plate on met3
-    set ay [ddcc_track_y 6 a+]
+    set ay [ddcc_track_y 7 a+]
     rect metal4 [expr {$cap_x + 0.8}] [expr {$ay - 0.3}] [expr {$cap_x + 1.6}] [expr {$cap_y + 1.0}]
     rect metal3 [expr {$cap_x + 0.8}] [expr {$ay - 0.3}] [expr {$cap_x + 2.2}] [expr {$ay + 0.3}]
     rect via3 [expr {$cap_x + 1.04}] [expr {$ay - 0.16}] [expr {$cap_x + 1.36}] [expr {$ay + 0.16}]
-    set cy [ddcc_track_y 6 cz]
+    set cy [ddcc_track_y 7 cz]
     rect metal3 [expr {$cap_x + 5.3}] [expr {$cy - 0.3}] [expr {$cap_x + 6.3}] [expr {$cap_y + 0.5}]
     ddcc_via2 [expr {$cap_x + 5.8}] $cy
-    ddcc_reach 6 cz [expr {$cap_x + 5.8}]
+    ddcc_reach 7 cz [expr {$cap_x + 5.8}]
 
     # trunk corridor on the west side, for the bias nets and bias pin
     set height [expr {$top + 1.3 + 3.0}]
@@ -436,7 +463,7 @@ proc draw_sasbiq_ddcc {} {
     ddcc_trunk bias 5.0 0.4 [list [expr {$south + 0.25}]]
     pin bias metal3 4.0 $south 6.0 [expr {$south + 2.0}]
     set slot 7.0
-    foreach net {nb ncas ncz pcas pcz rnc rnz rpc rpz} {
+    foreach net {nb ncas ncz pcas pcz rpc} {
         ddcc_trunk $net $slot
         set slot [expr {$slot + 1.0}]
     }
@@ -448,6 +475,10 @@ proc draw_sasbiq_ddcc {} {
         ddcc_trunk $net [expr {$pair_center + $dx}]
     }
     foreach {net dx} {nd2 37 pd2 43 nd 54 e1 58 gp 62 pd 66 a 72 gn 75} {
+        ddcc_trunk $net [expr {$left + $dx}]
+    }
+    # the sensing mirror's drains, from row 4 up to their cascodes in row 5
+    foreach {net dx} {ps1 2 pz1 4 pz2 6 ps2 8 pz3 10} {
         ddcc_trunk $net [expr {$left + $dx}]
     }
     foreach {net dx} {zp 51 zn 69} {
