@@ -34,8 +34,8 @@ end
 * gate on its drain (a diode, saturated by construction) or on its source (a
 * dummy, which carries nothing), told by Vgs = Vds or Vgs = 0 within 1 mV of
 * series-resistance drop, and the triode replicas of the cascode bias cells,
-* which carry DC only, sit in triode by design and are the only devices on
-* the nets named tr*.
+* which carry DC only and sit in triode by design. They and the diodes above
+* them are the only devices on the nets named tr*.
 listing r > ddcc_listing.txt
 set devices = ( `grep -v 'xd[.]tr' ddcc_listing.txt | grep -o 'm[.]xd[.][^ ]*'` )
 let spare = 1

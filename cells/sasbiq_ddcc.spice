@@ -60,6 +60,14 @@ XMNL2 g2 e1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 
 XCC a cz sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   ; zero near 400 MHz with XRZ, never on X
 XRZ cz vss vss sky130_fd_pr__res_high_po w=1.41 l=38   ; 9 kOhm
 
+* Z+ lead
+* The 0.7 um sensing mirror lags 1.4 degrees more at 10 MHz than the first
+* release's, which raised Q at low IB2 by about 10 %. XCFF feeds Z+ a
+* current that leads the X current, about jwC x directly and once more
+* through the copy, which brings Q at IB2 = 12.5 uA back to the first
+* release's. It is sized for R1 as drawn in the core.
+XCFF x zp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   ; top plate on X, about 0.15 pF
+
 * class-AB input followers
 XMT gn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32   ; 60 uA into gn
 XM3 vss a gn gn sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.35 nf=2 ad=3.2625 as=6.525 pd=23.08 ps=46.16   ; own well on gn, with XM4 sets 57 uA in MN and MP

@@ -430,7 +430,7 @@ proc draw_sasbiq_ddcc {} {
         {XMPC1_2 {d1 e1 d1} pcas} {XMPC1_3 {d1 e1 d1} pcas} {XMPC2_3 {d2 a d2} pcas}
     }]
     rect nwell [expr {$left - 0.265}] [expr {$::ddcc_base - 0.265}] [expr {$x + 0.265}] [expr {$::ddcc_top + 0.265}]
-    set top [ddcc_channel 7 {d1 d2 e1 gn bias nb ncas ncz pcas pcz a rpc trp vdd rpc+ a+ sa1 sb1 cz}]
+    set top [ddcc_channel 7 {d1 d2 e1 gn bias nb ncas ncz pcas pcz a rpc trp vdd rpc+ a+ x zp sa1 sb1 cz}]
 
     # row 7: the fold cascodes' bias resistor, degeneration and compensation
     ddcc_row $top 7 8
@@ -441,6 +441,9 @@ proc draw_sasbiq_ddcc {} {
     set cap_x [expr {$x + 1.5}]
     set cap_y [expr {$::ddcc_base + 2.0}]
     device XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y 0 w 4.5 l 4.5
+    set lead_x [expr {$left + 44.0}]
+    set lead_w 8.5
+    device XCFF sky130_fd_pr__cap_mim_m3_1 $lead_x $cap_y 0 w $lead_w l $lead_w
     set top [ddcc_channel 8 {vss sa2 sb2}]
 
     ddcc_draw_taps
@@ -455,6 +458,19 @@ proc draw_sasbiq_ddcc {} {
     rect metal3 [expr {$cap_x + 5.3}] [expr {$cy - 0.3}] [expr {$cap_x + 6.3}] [expr {$cap_y + 0.5}]
     ddcc_via2 [expr {$cap_x + 5.8}] $cy
     ddcc_reach 7 cz [expr {$cap_x + 5.8}]
+
+    # Z+ lead capacitor: top plate to the x track, bottom plate to the zp track
+    set ty [ddcc_track_y 7 x]
+    rect metal4 [expr {$lead_x + 0.8}] [expr {$ty - 0.3}] [expr {$lead_x + 1.6}] [expr {$cap_y + 1.0}]
+    rect metal3 [expr {$lead_x + 0.8}] [expr {$ty - 0.3}] [expr {$lead_x + 2.3}] [expr {$ty + 0.3}]
+    rect via3 [expr {$lead_x + 1.04}] [expr {$ty - 0.16}] [expr {$lead_x + 1.36}] [expr {$ty + 0.16}]
+    ddcc_via2 [expr {$lead_x + 1.95}] $ty
+    ddcc_reach 7 x [expr {$lead_x + 1.95}]
+    set ty [ddcc_track_y 7 zp]
+    set tab [expr {$lead_x + $lead_w + 0.8}]
+    rect metal3 $tab [expr {$ty - 0.3}] [expr {$tab + 1.0}] [expr {$cap_y + 0.5}]
+    ddcc_via2 [expr {$tab + 0.5}] $ty
+    ddcc_reach 7 zp [expr {$tab + 0.5}]
 
     # trunk corridor on the west side, for the bias nets and bias pin
     set height [expr {$top + 1.3 + 3.0}]
