@@ -163,17 +163,20 @@ proc draw_sasbiq_res {} {
 proc draw_sasbiq_caps {{coverage 20}} {
     start_cell sasbiq_caps
 
-    # A 36.8 um unit is 38.66 x 37.2 um over its met3, with the cap at 0.2..37.0
-    # on both axes. The kit draws the bottom plate's own via3 column on the east
-    # side, at x 38.16..38.64, and the top plate's via3 and met4 as a strip of
-    # the given coverage, centred and running the full height, 0.395..36.805.
+    # A unit of side u is u + 1.86 by u + 0.4 um over its met3, with the cap at
+    # 0.2..u + 0.2 on both axes. The kit draws the bottom plate's own via3
+    # column on the east side, at x u + 1.36..u + 1.84, and the top plate's via3
+    # and met4 as a strip of the given coverage, centred and running the full
+    # height, 0.395..u + 0.005.
     set unit 36.8
-    set pitch_x 38.66
-    set pitch_y 39.8
+    set unit_x [expr {$unit + 1.86}]
+    set unit_y [expr {$unit + 0.4}]
+    set pitch_x $unit_x
+    set pitch_y [expr {$unit + 3.0}]
     set plate0 0.395
-    set plate1 36.805
-    set middle 18.6
-    set plate_half [expr {36.4 * $coverage / 200.0 + 0.005}]
+    set plate1 [expr {$unit + 0.005}]
+    set middle [expr {$unit_y / 2.0}]
+    set plate_half [expr {($unit - 0.4) * $coverage / 200.0 + 0.005}]
     set stub_half [expr {min(4.0, $plate_half - 0.3)}]
 
     # Ring of dummies round a 4 x 4 active array, C1 and C2 each in common centroid
@@ -192,8 +195,8 @@ proc draw_sasbiq_caps {{coverage 20}} {
     set spine 4.0
     set array_x0 [expr {$spine + 0.5}]
     set array_y0 3.0
-    set array_x1 [expr {$array_x0 + ($columns - 1) * $pitch_x + 38.66}]
-    set array_y1 [expr {$array_y0 + ($rows - 1) * $pitch_y + 37.2}]
+    set array_x1 [expr {$array_x0 + ($columns - 1) * $pitch_x + $unit_x}]
+    set array_y1 [expr {$array_y0 + ($rows - 1) * $pitch_y + $unit_y}]
 
     # Units
     set dummy 0
@@ -205,7 +208,7 @@ proc draw_sasbiq_caps {{coverage 20}} {
             if {$name eq "D"} {
                 set name XCDUMMY[incr dummy]
                 # Dummy top plate shorted to its own bottom-plate column
-                rect m4 [expr {$x + $middle + $plate_half - 0.1}] [expr {$y + 15.0}] [expr {$x + 38.3}] [expr {$y + 22.2}]
+                rect m4 [expr {$x + $middle + $plate_half - 0.1}] [expr {$y + $middle - 3.6}] [expr {$x + $unit + 1.5}] [expr {$y + $middle + 3.6}]
             } else {
                 set name X$name
             }
@@ -225,7 +228,7 @@ proc draw_sasbiq_caps {{coverage 20}} {
     set lp_x1 [expr {$array_x0 + 4 * $pitch_x + $middle + $stub_half}]
     for {set gap 0} {$gap < $rows - 1} {incr gap} {
         set net [lindex $gaps $gap]
-        set y [expr {$array_y0 + $gap * $pitch_y + 38.5}]
+        set y [expr {$array_y0 + $gap * $pitch_y + $unit + 1.7}]
         set channel($gap) $y
         if {$net eq "lp"} {
             rect m4 $lp_x0 [expr {$y - 1.0}] $lp_x1 [expr {$y + 1.0}]
