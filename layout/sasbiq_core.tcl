@@ -24,14 +24,20 @@ proc block_port {use port} {
     return $found
 }
 
-# Centre of a block's port, with a via3 and a met4 pad on it where the port is met3
-proc reach {use port} {
+# Centre of a block's port, with a via3 and a met4 pad on it where the port is met3.
+# A wide reach fills the whole port with via3 cuts.
+proc reach {use port {wide 0}} {
     lassign [lindex [block_port $use $port] 0] layer x0 y0 x1 y1
     set xc [expr {($x0 + $x1) / 2.0}]
     set yc [expr {($y0 + $y1) / 2.0}]
     if {$layer in {m3 metal3}} {
-        rect via3 [expr {$xc - 0.5}] [expr {$yc - 0.5}] [expr {$xc + 0.5}] [expr {$yc + 0.5}]
-        rect m4 [expr {$xc - 0.7}] [expr {$yc - 0.7}] [expr {$xc + 0.7}] [expr {$yc + 0.7}]
+        if {$wide} {
+            rect via3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+            rect m4 $x0 $y0 $x1 $y1
+        } else {
+            rect via3 [expr {$xc - 0.5}] [expr {$yc - 0.5}] [expr {$xc + 0.5}] [expr {$yc + 0.5}]
+            rect m4 [expr {$xc - 0.7}] [expr {$yc - 0.7}] [expr {$xc + 0.7}] [expr {$yc + 0.7}]
+        }
     }
     return [list $xc $yc]
 }
@@ -59,7 +65,7 @@ proc trunk {y x0 x1 {w 2.0}} {
 
 # A port's drop to its trunk: from the port, along y to a column at x, then to the trunk
 proc drop {use port trunk_y {column ""} {w 1.2}} {
-    lassign [reach $use $port] xc yc
+    lassign [reach $use $port [expr {$w > 2.0}]] xc yc
     if {$column eq ""} {set column $xc}
     path4 $w $xc $yc $column $yc $column $trunk_y
     via4 $column $trunk_y
@@ -113,9 +119,11 @@ proc draw_sasbiq_core {} {
 
     # vcm, wider for the returns of both Z- outputs
     drop XDDCC zn $vcm_y
-    drop XCCCII1 x $vcm_y 72
+    # Each CCCII's x carries its whole X current, and any resistance on the
+    # way to vcm adds to Rx, so those two drops are wide with a via array.
+    drop XCCCII1 x $vcm_y 72 2.5
     drop XCCCII1 zn $vcm_y -6
-    drop XCCCII2 x $vcm_y 152
+    drop XCCCII2 x $vcm_y 152 2.5
     drop XRES vcm $vcm_y
     trunk $vcm_y $west 152 3.0
     edge_pin vcm $vcm_y $west 3.0
