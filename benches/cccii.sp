@@ -33,7 +33,11 @@ set pi2 = 6.283185307
 set worst = 0
 set failed = 0
 
-foreach tag 40 80 160
+* every device that carries signal, for the saturation margins
+set ndevs = ( xm6 xm10 xm12 xm20 xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 )
+set pdevs = ( xm2 xm11 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm30 xm31 xm32 xm33 )
+
+foreach tag 20 40 80 160 188
   let ibv = $tag * 1e-6
   alterparam ib = $&ibv
   reset
@@ -64,8 +68,13 @@ foreach tag 40 80 160
 
   * power-up transient, then the operating point it settles to
   save i(vdd) i(vx) v(x) v(y)
+  foreach dev $ndevs
+    save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
+  foreach dev $pdevs
+    save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  end
   tran 2n 6u uic
-  save all
   let end = length(time) - 1
   let ixt = abs(i(vx)[end])
   let iddt = -i(vdd)[end] - ibv
@@ -80,6 +89,28 @@ foreach tag 40 80 160
     continue
   end
 
+  * drain-source voltage above saturation, least over the signal devices, at the end of the transient
+  let spare = 1
+  set tight = none
+  foreach dev $ndevs
+    let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds][end]) - abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat][end])
+    if margin < spare
+      let spare = margin
+      set tight = $dev
+    end
+  end
+  foreach dev $pdevs
+    let margin = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds][end]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat][end])
+    if margin < spare
+      let spare = margin
+      set tight = $dev
+    end
+  end
+  let spare_mv = spare * 1e3
+  set spare_$tag = "$&spare_mv"
+  echo "least margin at $tag uA in $tight"
+  save all
+
   * a failed op turns into a transient one, so it must agree with the settled transient
   op
   let iddo = -i(vdd) - ibv
@@ -89,33 +120,41 @@ foreach tag 40 80 160
     set failed = 1
     continue
   end
-  * headroom of the followers, the X stage and the follower sources
-  let spare = 1
-  let margin = abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if margin < spare
-    let spare = margin
+
+  * the small-signal figures are taken at the default biases and the ends of the f0 range
+  if $tag = 20
+    continue
   end
-  let margin = abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm11.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < spare
-    let spare = margin
+  if $tag = 188
+    continue
   end
-  let margin = abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if margin < spare
-    let spare = margin
+
+  * signal currents of the two X-stage halves and the X current's second
+  * harmonic, from Y 25 mV either side of its level with X held
+  if $tag < 160
+    let ya = $ylevel - 0.025
+    let yb = $ylevel + 0.025
+    save i(vx) @m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+    dc vy $&ya $&yb 25m
+    let in = @m.xdut.xm12.msky130_fd_pr__nfet_01v8_lvt[id]
+    let ip = @m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+    let ix = i(vx)
+    if length(ix) < 3
+      echo "share sweep stopped short at $tag uA"
+      set failed = 1
+      continue
+    end
+    let swing_n = abs(in[2] - in[0])
+    let swing_p = abs(ip[2] - ip[0])
+    let share = swing_n / swing_p
+    if swing_p > swing_n
+      let share = swing_p / swing_n
+    end
+    let hd2 = 20 * log10(abs(ix[2] + ix[0] - 2 * ix[1]) / abs(2 * (ix[2] - ix[0])))
+    set share_$tag = "$&share"
+    set hd2_$tag = "$&hd2"
+    save all
   end
-  let margin = abs(@m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < spare
-    let spare = margin
-  end
-  let margin = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < spare
-    let spare = margin
-  end
-  let margin = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if margin < spare
-    let spare = margin
-  end
-  set spare_op = "$&spare"
 
   * Rx from Y to the X current, as the filter uses it, and the Z current gains
   alter vy ac = 1
@@ -191,10 +230,6 @@ foreach tag 40 80 160
     set idd = "$&idd_ua"
   end
 
-  if $tag = 160
-    let spare_mv = $spare_op * 1e3
-    set spare160 = "$&spare_mv"
-  end
 end
 
 if $failed = 0
@@ -208,7 +243,21 @@ if $failed = 0
   echo "offset_mv = $offset_160"
   echo "offset40_mv = $offset_40"
   echo "offset80_mv = $offset_80"
-  echo "spare_mv = $spare160"
+  let spare_all = $spare_20
+  if $spare_160 < spare_all
+    let spare_all = $spare_160
+  end
+  if $spare_188 < spare_all
+    let spare_all = $spare_188
+  end
+  echo "spare_mv = $&spare_all"
+  echo "spare20_mv = $spare_20"
+  echo "spare160_mv = $spare_160"
+  echo "spare188_mv = $spare_188"
+  echo "share_ratio = $share_80"
+  echo "share40_ratio = $share_40"
+  echo "hd2x_db = $hd2_80"
+  echo "hd2x40_db = $hd2_40"
   echo "beta_p = $beta_p"
   echo "beta_n = $beta_n"
   echo "alpha = $alpha"
