@@ -31,7 +31,7 @@ XM34 cpr casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.35 ad=0.261 as=0.261
 * sparse their gm/I stay close, which holds the X-to-Y offset against IB.
 XM10 vdd y yn yn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; dense, short for little gate load on y
 XM11 vss y yp yp sky130_fd_pr__pfet_01v8_lvt w=230 l=0.5 nf=23 ad=34.8 as=34.8 pd=246.96 ps=246.96   ; sparse, own well
-XM12 top yp x x sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; near 3 uA/um
+XM12 top yp x x sky130_fd_pr__nfet_01v8_lvt w=27.6 l=0.5 nf=3 ad=5.336 as=5.336 pd=37.96 ps=37.96   ; near 3 uA/um, trimmed so that ss_cold and ff_cold share the THD margin at f0
 XM13 bot yn x x sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; own well on x, near 0.3 uA/um
 
 * top mirror
@@ -55,10 +55,10 @@ XM24 botr_s bot vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=3 ad=5.8 as=5
 XM25 rp casn botr_s vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; half of XM21
 
 * Z- sink, twice the half copy of the XM12 current
-* XM28 and XM32 are 2.5 % short of twice XM26 and XM30, which takes out the
-* Z- gain error that the cascodes' unequal drain voltages leave. Faster
-* turn-round mirrors were tried and cost the DDCC loop its phase margin
-* through qn, so these keep the first sizing.
+* XM28 is 2.5 % short of twice XM26, which takes out the Z- gain error that
+* the cascodes' unequal drain voltages leave. Faster turn-round mirrors were
+* tried and cost the DDCC loop its phase margin through qn, so these keep the
+* first sizing.
 XM26 rn_s rn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; as XM24
 XM27 rn casn rn_s vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   ; as XM25
 XM28 zn_ns rn vss vss sky130_fd_pr__nfet_01v8_lvt w=58.5 l=0.25 nf=6 ad=8.483 as=11.31 pd=60.24 ps=80.32
