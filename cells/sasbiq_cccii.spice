@@ -7,9 +7,14 @@ XM1 bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=16 ad=34.8 as=39.
 XM2 yp bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9   ; IB/2, sparse for its Vsd under a dense XM12 at ss_cold
 XM3 sink bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74   ; IB/4, wide so its mismatch does not move the loop current
 XM4 casn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; IB/16
-XM5 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74   ; IB/4 reference
-XM6 yn sink vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38   ; 5/4 IB, sparse for Vds at ss_cold
-XM7 casp sink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; IB/16
+* The sink mirror is at L = 0.5, which halves the drain capacitance that XM6
+* puts on yn. The lag of yn is what sets the XM13 half behind the XM12 half at
+* f0, and with it the second harmonic left in the X current. XM6 runs at a
+* lower Vds than the diode XM5, which at this length costs it about 2 % of its
+* current, so it is 2.5 % wider than five times XM5.
+XM5 sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   ; IB/4 reference
+XM6 yn sink vss vss sky130_fd_pr__nfet_01v8_lvt w=123 l=0.5 nf=10 ad=17.835 as=21.402 pd=125.9 ps=151.08   ; 5/4 IB, sparse for Vds at ss_cold
+XM7 casp sink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; IB/16
 
 * cascode gates from replicas
 * Each stack is a diode at the density of the cascodes over a replica of the

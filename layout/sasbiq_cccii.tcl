@@ -382,21 +382,21 @@ proc draw_sasbiq_cccii {} {
 
     # NMOS bias: XM5 twice among ten XM6 units, XM7 beside them, and the casn
     # stack (XM8 over XM35) at the west end
-    set specs [list {XM8 3.2 0.5 1 casn cnr casn} {XM35 0.6 0.25 1 cnr vss casn} {XM7 12 1 1 casp vss sink}]
+    set specs [list {XM8 3.2 0.5 1 casn cnr casn} {XM35 0.6 0.25 1 cnr vss casn} {XM7 6 0.5 1 casp vss sink}]
     set group {}
     foreach tag {6 6 6 5 6 6 6 6 5 6 6 6} {
         set index [incr count($tag)]
         set net [expr {$tag == 5 ? "sink" : "yn"}]
-        lappend specs [list XM${tag}_$index 12 1 2 $net vss sink]
+        lappend specs [list XM${tag}_$index [expr {$tag == 5 ? 12 : 12.3}] 0.5 1 $net vss sink]
         lappend group XM${tag}_$index
     }
-    lappend specs {DN1 12 1 1 vss vss vss}
+    lappend specs {DN1 12 0.5 1 vss vss vss}
     set row_n1 [cccii_row n $x0 $n1 0.6 $specs]
     cccii_bus [lrange $row_n1 1 end] $n1 vss -0.15 0.15 $spine_vss
     cccii_bus [lrange $row_n1 2 end] $n1 vss {*}[cccii_slot -3] $spine_vss
     cccii_bus $row_n1 $n1 sink {*}[cccii_slot 2] $col_sink
     cccii_bus $row_n1 $n1 yn {*}[cccii_slot 3] $col_yn
-    cccii_bus $row_n1 $n1 casp {*}[cccii_slot 4] $col_casp
+    cccii_bus $row_n1 $n1 casp {*}[cccii_slot 1] $col_casp
     cccii_bus {XM8} $n1 casn {*}[cccii_slot -1] $col_casn
     cccii_gate {XM35}
     cccii_gvia XM35 bottom [cccii_get XM35 cx]
@@ -566,7 +566,7 @@ proc draw_sasbiq_cccii {} {
     cccii_column $col_casn [expr {$n1 - 0.85}] $casn_n3 [expr {$p1 + 0.85 * 5}]
     cccii_column $col_yn [expr {$n1 + 0.85 * 3}] [expr {$loop - 0.575}]
     cccii_column $col_yp $yp_bottom $yp_top [expr {$p1 + 0.85 * 3}]
-    cccii_column $col_casp [expr {$n1 + 0.85 * 4}] $casp_p3 [expr {$p1 - 0.85}]
+    cccii_column $col_casp [expr {$n1 + 0.85}] $casp_p3 [expr {$p1 - 0.85}]
     cccii_column $col_bot {*}$bot_n2 $n3 [expr {$loop - 4.15}] [expr {$loop + 4.15}]
     cccii_column $col_top [expr {$loop + 3.25}] [expr {$p3 - 0.85 * 4}] $top_p2
     cccii_column $col_zp [expr {$n3 + 0.85 * 2}] [expr {$p3 + 0.85 * 5}]
