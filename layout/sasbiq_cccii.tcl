@@ -394,6 +394,7 @@ proc draw_sasbiq_cccii {} {
     set row_n1 [cccii_row n $x0 $n1 0.6 $specs]
     cccii_bus [lrange $row_n1 1 end] $n1 vss -0.15 0.15 $spine_vss
     cccii_bus [lrange $row_n1 2 end] $n1 vss {*}[cccii_slot -3] $spine_vss
+    cccii_bus [concat $group DN1] $n1 vss {*}[cccii_slot -5] $spine_vss
     cccii_bus $row_n1 $n1 sink {*}[cccii_slot 2] $col_sink
     cccii_bus $row_n1 $n1 yn {*}[cccii_slot 3] $col_yn
     cccii_bus $row_n1 $n1 casp {*}[cccii_slot 1] $col_casp
@@ -528,6 +529,7 @@ proc draw_sasbiq_cccii {} {
     set row_p1 [cccii_row p $x0 $p1 0.24 $specs]
     cccii_bus [lrange $row_p1 1 end] $p1 vdd -0.15 0.15 $spine_vdd
     cccii_bus [lrange $row_p1 2 end] $p1 vdd {*}[cccii_slot -3] $spine_vdd
+    cccii_bus [concat $group XM4 DP1_2] $p1 vdd {*}[cccii_slot 6] $spine_vdd
     cccii_bus $row_p1 $p1 bias {*}[cccii_slot 2] 0.0
     cccii_bus $row_p1 $p1 yp {*}[cccii_slot 3] $col_yp
     cccii_bus $row_p1 $p1 sink {*}[cccii_slot 4] $col_sink
@@ -598,6 +600,18 @@ proc draw_sasbiq_cccii {} {
     }
     pin vss metal3 0.0 0.0 $width 3.0
     pin vdd metal3 0.0 [expr {$height - 3.0}] $width $height
+
+    # The bias rows also reach the rails through met3 stubs east of the
+    # channel, so that the sources of their mirrors see no gradient along the
+    # row (an RC extraction showed one in Rx).
+    for {set x 17.0} {$x < [cccii_get DN1 x1] - 1.0} {set x [expr {$x + 6.0}]} {
+        cccii_via2 $x [expr {$n1 - 0.85 * 5}]
+        rect metal3 [expr {$x - 0.2}] 2.5 [expr {$x + 0.2}] [expr {$n1 - 0.85 * 5 + 0.2}]
+    }
+    for {set x 17.0} {$x < [cccii_get DP1_2 x1] - 1.0} {set x [expr {$x + 6.0}]} {
+        cccii_via2 $x [expr {$p1 + 0.85 * 6}]
+        rect metal3 [expr {$x - 0.2}] [expr {$p1 + 0.85 * 6 - 0.2}] [expr {$x + 0.2}] [expr {$height - 2.5}]
+    }
 
     # Pins on the edges
     cccii_via2 1.25 [expr {$p1 + 0.85 * 2}]
