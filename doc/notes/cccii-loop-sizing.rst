@@ -22,44 +22,43 @@ so with a12 = a13 the offset holds when the followers run at equal gm/I. The fol
 Rx over the corners
 -------------------
 
-Followers denser than the X stage make the loop current rise with temperature, which offsets the fall of gm/I, so Rx stays flat over temperature. With both halves near 16 to 18 per volt the sum of gm/I is lower than before, so the cell needs more loop current for the same Rx, and the power budget does not allow all of it. Rx at 80 uA is 420 Ohm at tt against 369 Ohm before, with the same supply current (529 uA against 542 uA at tt), and it spreads from 404 to 436 Ohm over the corners (1.080 against 1.088 before). f0 falls to 9.05 MHz at tt with the capacitors of the core unchanged, and its spread over the corners is 1.568, so C1 and C2 scaled down together by about 4.5 % center it in the 7.35 to 12.4 MHz window again (see Filter below).
+Followers denser than the X stage make the loop current rise with temperature, which offsets the fall of gm/I, so Rx stays flat over temperature. With both halves near 16 to 18 per volt the sum of gm/I is lower than before, so the cell needs more loop current for the same Rx, and the power budget does not allow all of it. Rx at 80 uA is 419 Ohm at tt against 369 Ohm in the first release, with about the same supply current (531 uA against 542 uA at tt), and it spreads from 404 to 436 Ohm over the corners (1.080 against 1.088). f0 falls to 9.05 MHz at tt with the capacitors of the core unchanged, and its spread over the corners is 1.568, so C1 and C2 scaled down together by about 4.5 % center it in the 7.35 to 12.4 MHz window again (see Filter below).
 
 Result
 ------
 
-cccii bench, ``signoff sim signoff/sasbiq.toml cccii --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0`` on commit 041e686 (after) and on the cell of commit 04cba45 with the same bench (before), both schematic. Rx in Ohm, offsets and spare in mV, idd in uA at 80 uA, second harmonic in dB at 25 mV of Y swing.
+cccii bench, ``signoff sim signoff/sasbiq.toml cccii --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0`` on commit 9b628cd (after) and on commit 041e686 (before), both schematic. The cell of 9b628cd has the loop of 041e686 and its sink mirror XM5 to XM7 at L = 0.5 (CCCII THD at f0 on the drawn cell). Rx in Ohm, offsets and spare in mV, idd in uA at 80 uA, second harmonic in dB at 25 mV of Y swing.
 
-=========  ==========  ==========  ===========  =============  =============  ===============  ===========
-corner     rx80        rx40        offset step  share 80, 40   hd2x 80, 40    spare            idd
-           after/bef.  after/bef.  80 - 40      after          after          after            after
-=========  ==========  ==========  ===========  =============  =============  ===============  ===========
-tt         420 / 369   684 / 659   1.07         1.051, 1.143   -49.5, -44.6   13.5 (XM30)      529
-ss_cold    422 / 401   708 / 750   1.06         1.010, 1.124   -38.5, -51.9   21.5 (XM2)       449
-ss_hot     436 / 370   696 / 645   -1.81        1.018, 1.070   -43.0, -69.4   1.7 (XM2)        555
-ff_cold    404 / 376   686 / 697   3.13         1.100, 1.203   -68.2, -38.6   24.3 (XM30)      488
-ff_hot     429 / 366   690 / 631   0.83         1.075, 1.142   -73.8, -43.7   -193.8 (XM15)    611
-=========  ==========  ==========  ===========  =============  =============  ===============  ===========
+=========  ==========  ==========  ==============  =============  =============  ===============  ==========
+corner     rx80        rx40        offset step     share 80, 40   hd2x 80, 40    spare            idd
+           after/bef.  after/bef.  after/bef.      after          after          after            after/bef.
+=========  ==========  ==========  ==============  =============  =============  ===============  ==========
+tt         419 / 420   682 / 684   1.10 / 1.07     1.056, 1.147   -50.4, -44.3   8.7 (XM30)       531 / 529
+ss_cold    429 / 422   717 / 708   1.40 / 1.06     1.003, 1.133   -39.3, -49.5   23.2 (XM2)       442 / 449
+ss_hot     436 / 436   694 / 696   -1.75 / -1.81   1.012, 1.074   -43.4, -65.0   0.6 (XM30)       558 / 555
+ff_cold    404 / 404   685 / 686   3.16 / 3.13     1.105, 1.207   -62.4, -38.4   20.4 (XM30)      490 / 488
+ff_hot     425 / 429   682 / 690   0.71 / 0.83     1.078, 1.144   -81.0, -43.6   -188.8 (XM15)    620 / 611
+=========  ==========  ==========  ==============  =============  =============  ===============  ==========
 
-With the same bench the cell of commit 04cba45 reads shares of 1.48 to 1.62 at 80 uA and 1.40 to 1.60 at 40 uA, a second harmonic of -26.1 to -29.8 dB at 80 uA and -25.8 to -30.2 dB at 40 uA, offset steps of 4.5 to 7.5 mV, supply currents of 437 to 645 uA, and a least margin of 20.3 (tt), 45.7 (ss_cold, XM6), -7.4 (ss_hot, XM31), 60.6 (ff_cold) and -233.6 mV (ff_hot, XM31). Rx at 80 uA spread from 366 to 401 Ohm (1.095).
+Rx at 80 uA spreads from 404 to 436 Ohm (1.080, as before). At tt and 80 uA the Y-to-Z+ and Y-to-Z- phases at 10 MHz read -2.82 and -4.10 degrees (gx plus zp or zn, -3.04 and -4.30 on 041e686), and at 40 uA -4.22 and -6.22 degrees (-4.49 and -6.47). The copy errors zp_error_pct and zn_error_pct read 3.2 and 5.3 % at 80 uA and 5.6 and 9.6 % at 40 uA. The least margins and why row cccii_headroom stays missed are in CCCII mirror cascodes and their bias.
 
-The Z paths run a little slower and the copy errors at 40 uA grow, mostly through the wider top mirror. At tt and 80 uA the Y-to-Z+ and Y-to-Z- phases at 10 MHz read -3.04 and -4.30 degrees (gx plus zp or zn, -2.89 and -3.90 before), and the copy errors zp_error_pct and zn_error_pct 3.2 and 5.2 % (2.9 and 4.5 %). At 40 uA and tt they read -4.49 and -6.47 degrees (-4.27 and -5.94) and 5.4 and 9.2 % (4.7 and 7.8 %). The Y input capacitance halves (cy_ff 20.0 against 37.4 fF at tt).
+The first release's cell (commit 04cba45) read shares of 1.48 to 1.62 at 80 uA and 1.40 to 1.60 at 40 uA, a second harmonic of -26.1 to -29.8 dB at 80 uA and -25.8 to -30.2 dB at 40 uA, offset steps of 4.5 to 7.5 mV and Rx at 80 uA from 366 to 401 Ohm (1.095) with the same bench.
 
 Filter
 ------
 
-The whole filter with the cell of commit 041e686 on the schematic, f0 from ``signoff sim signoff/sasbiq.toml ac --schematic`` at each corner, THD from the thd bench at that f0 with 100 mVpp (``--at amp=0.1 --at freq=F0``) for lp and from a scratch copy of it that also writes bp and hp, reading them with the same distortion routine.
+The whole filter with the cell of commit 9b628cd on the schematic, from ``signoff sim signoff/sasbiq.toml ac stab tune qtune thd_f0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0 --schematic`` and the power bench at tt. THD is the worse of lp and bp at f0 with 100 mVpp (thd_f0), and the f0 ratio is f0 at IB1 = 160 uA over 20 uA (tune).
 
-=======  ============  ============  ============  ============  ===========  =======  ======  ======  ============
-corner   f0 (MHz)      lp THD (dB)   bp THD (dB)   hp THD (dB)   f0 ratio     q_ratio  pm_deg  settle  vcm_db
-         after, bef.   after, bef.   after, bef.   after, bef.   after, bef.  after    after   after   after, bef.
-=======  ============  ============  ============  ============  ===========  =======  ======  ======  ============
-tt       9.05, 9.59    -46.9, -32.2  -42.6, -32.5  -37.2, -26.6  2.01, 2.33   4.92     63.0    0.0000  -45.1, -43.5
-ss_cold  7.52, 7.74    -40.4, -33.1  -41.7, -32.6  -36.2, -26.5  2.07, 2.43   5.58     71.3    0.0000  -43.8, -43.1
-ss_hot   7.29, 7.90    -46.1, -36.0  -45.3, -35.1  -40.4, -29.3  1.93, 2.24   4.74     65.7    0.0001  -46.6, -45.5
-ff_cold  11.42, 11.75  -46.2, -28.6  -40.5, -30.2  -34.1, -24.0  2.14, 2.47   5.56     60.6    0.0000  -42.7, -40.8
-ff_hot   10.91, 11.56  -52.1, -32.6  -45.1, -36.1  -41.1, -28.3  2.01, 2.24   5.45     61.1    0.0000  -41.0, -41.8
-=======  ============  ============  ============  ============  ===========  =======  ======  ======  ============
+=======  ========  ===========  ========  =======  ======  =======
+corner   f0 (MHz)  THD at f0    f0 ratio  q_ratio  pm_deg  vcm_db
+=======  ========  ===========  ========  =======  ======  =======
+tt       9.06      -42.9 (bp)   2.00      4.75     63.1    -45.0
+ss_cold  7.45      -41.4 (lp)   2.05      5.33     71.4    -44.1
+ss_hot   7.29      -46.0 (bp)   1.92      4.57     65.7    -46.7
+ff_cold  11.42     -40.7 (bp)   2.13      5.36     60.7    -42.7
+ff_hot   10.95     -46.2 (bp)   2.00      5.23     61.2    -40.9
+=======  ========  ===========  ========  =======  ======  =======
 
-The worst of lp and bp at f0 with 100 mVpp is now -40.4 dB (ss_cold, lp) against -28.6 dB before (ff_cold, lp), so the -40 dB aim holds at every corner with 0.4 dB to spare at ss_cold and ff_cold. hp, which has no limit at f0, reads -34.1 to -41.1 dB. Power at tt is 3.223 mW (3.241 mW before, power bench). The f0 ratio falls from 2.24 to 1.93 at worst, because the X stage in moderate inversion gives a flatter Rx law, and q_tuning_f0 reads 0.31 to 0.56 %. The settle figures are in mV, and the ac, tune, qtune, stab and settle benches ran with ``--schematic`` at the five corners and power at tt. The before columns of f0, THD, the f0 ratio and power are the same benches on the cell of commit 04cba45; so is vcm_db, from the same ac runs, while q_ratio, pm_deg and settle were not rerun on it. The passband error (gain_err_db) reads 0.04 to 0.32 dB (0.07 to 0.35 dB before).
+Power at tt is 3.230 mW (3.223 mW on 041e686). q_tuning_f0 reads 0.22 to 0.68 % and the settle bench at most 0.0001 mV at every corner. On the extracted core the THD at f0 and the high-pass figures are in CCCII THD at f0 on the drawn cell and CCCII2's damping path and hp at the top of the IB2 range.
 
-With the capacitors of the core unchanged f0 sits 5.6 % lower at tt and its corner spread is 1.568 (ff_cold over ss_hot), so ss_hot falls under the 7.35 MHz design floor. C1 and C2 scaled down together by about 4.5 % put the geometric centre of the corners at that of 7.35 to 12.4 MHz (7.63 to 11.95 MHz) and leave Q as it is.
+With the capacitors of the core unchanged f0 sits near 9.05 MHz at tt and its corner spread is 1.568 (ff_cold over ss_hot), so ss_hot falls under the 7.35 MHz design floor. C1 and C2 scaled down together by about 4.5 % put the geometric centre of the corners at that of 7.35 to 12.4 MHz (7.63 to 11.95 MHz) and leave Q as it is.
