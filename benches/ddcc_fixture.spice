@@ -24,14 +24,14 @@ xd vddd 0 y1 y2 y3 x x zp zn bias_ddcc sasbiq_ddcc
 
 * X load: R1 and its hp tap as drawn in the core, next-stage load and the core's wiring
 vix x xl dc 0
-xr1e xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.27
-xr1f xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.27
-xr1g xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.27
-xr1h xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.27
-xr1a hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=23.11
-xr1b hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=23.11
-xr1c hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=23.11
-xr1d hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=23.11
+xr1e xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.96
+xr1f xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.96
+xr1g xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.96
+xr1h xl hpl 0 sky130_fd_pr__res_high_po w=1.41 l=2.96
+xr1a hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=22.42
+xr1b hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=22.42
+xr1c hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=22.42
+xr1d hpl vcm 0 sky130_fd_pr__res_high_po w=1.41 l=22.42
 cnext hpl 0 0.25p
 cwire_x xl 0 60f
 cwire_hp hpl 0 60f

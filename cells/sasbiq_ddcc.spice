@@ -64,9 +64,11 @@ XRZ cz vss vss sky130_fd_pr__res_high_po w=1.41 l=38   ; 9 kOhm
 * The 0.7 um sensing mirror lags 1.4 degrees more at 10 MHz than the first
 * release's, which raised Q at low IB2 by about 10 %. XCFF feeds Z+ a
 * current that leads the X current, about jwC x directly and once more
-* through the copy, which brings Q at IB2 = 12.5 uA back to the first
-* release's. It is sized for R1 as drawn in the core.
-XCFF x zp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   ; top plate on X, about 0.15 pF
+* through the copy. At 0.32 pF it also takes part of the damping path's lag
+* out of the loop, which flattens hp at 5 f0 at IB2 = 100 uA, and Q at
+* IB2 = 12.5 uA sits a few percent under the first release's. It is sized
+* for R1 as drawn in the core.
+XCFF x zp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5   ; top plate on X, about 0.32 pF
 
 * class-AB input followers
 XMT gn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32   ; 60 uA into gn

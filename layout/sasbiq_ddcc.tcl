@@ -442,7 +442,7 @@ proc draw_sasbiq_ddcc {} {
     set cap_y [expr {$::ddcc_base + 2.0}]
     device XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y 0 w 4.5 l 4.5
     set lead_x [expr {$left + 44.0}]
-    set lead_w 8.5
+    set lead_w 12.5
     device XCFF sky130_fd_pr__cap_mim_m3_1 $lead_x $cap_y 0 w $lead_w l $lead_w
     set top [ddcc_channel 8 {vss sa2 sb2}]
 

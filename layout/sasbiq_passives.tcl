@@ -36,13 +36,13 @@ proc draw_sasbiq_res {} {
     set pitch 1.89
     set half 0.705
     set units {
-        XR1A {23.11 hp}  XR1B {23.11 hp}  XR1C {23.11 hp}  XR1D {23.11 hp}
+        XR1A {22.42 hp}  XR1B {22.42 hp}  XR1C {22.42 hp}  XR1D {22.42 hp}
         XR2A {23.61 qn}  XR2B {23.61 qn}  XR2C {23.61 qn}  XR2D {23.61 qn}
     }
     # Rb and R2 interdigitated about the row's centre, so both share its centroid
     set row {XR2A XR1A XR2B XR1B XR1C XR2C XR1D XR2D}
     set ra {XR1E XR1F XR1G XR1H}
-    set ra_length 2.27
+    set ra_length 2.96
     set dummy_length 23.61
 
     set ring_x0 3.0
@@ -168,7 +168,7 @@ proc draw_sasbiq_caps {{coverage 20}} {
     # column on the east side, at x u + 1.36..u + 1.84, and the top plate's via3
     # and met4 as a strip of the given coverage, centred and running the full
     # height, 0.395..u + 0.005.
-    set unit 36.8
+    set unit 35.4
     set unit_x [expr {$unit + 1.86}]
     set unit_y [expr {$unit + 0.4}]
     set pitch_x $unit_x
