@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). Before the corners were closed each block's shortest bench and the settle bench ran once at four crossing corners, and every row held there (runs/crossings.md). Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
+The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). The first release was then reviewed as netlists, benches, layout and records (S1 to S9), and the plan of the second release once more (P1 to P5). Before the corners were closed each block's shortest bench and the settle bench ran once at four crossing corners, and every row held there (runs/crossings.md). Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
 
 Unless a row says otherwise, each figure comes from the whole ``signoff run signoff/sasbiq.toml`` on commit e98f309, simulated on the schematic netlists at the five locked corners. No layout is drawn yet, so no figure here comes from an extracted netlist. Rows not met are in signoff/pending. The core has since been drawn, and the whole run on the tree 4b7b15e simulated its extraction. Where a row below names an extracted figure it comes from that run, and the README's results table gives every row on both netlists.
 
@@ -231,6 +231,122 @@ The stretch rows were split by device with `python3 runs/mismatch_split.py` (run
 
 - lp offset: the DDCC's folded-stage loads XMNL1/2 (7.1 mV each) and XMF1/2 (4.9 and 4.7 mV), then its Z+ sensing pair XN1 and XNZP (3.8 and 3.6 mV). The degenerated pairs have little gm, so these devices referred to the input dominate. Six recorded attempts on the folded stage cost settle or HP flatness (DDCC fold and mirror offset), so the stretch row stays missed.
 - f0: CCCII1's follower XM10 (1.5 %), then CCCII1's bottom mirror XM20 and XM22 (0.83 and 0.77 %). The cheap fix was taken: XM10 at twice its area cut its share from 2.16 to 1.5 %.
+
+Review of the first release
+---------------------------
+
+Three reviews read the first release's netlists, benches, layout and records and ran their own decks on their own clones. Their findings S1 to S9 were repaired in the second release, whose figures come from the whole ``signoff run signoff/sasbiq.toml`` on the tree 2febc13 (extracted core with the schematic bias block) unless a row says otherwise. The cccii bench simulates the schematic CCCII in that run too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 14 24
+
+   * - fault
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure of the run
+   * - S1
+     - At its own f0, where a lock-in analyser puts its signal, the filter distorts: lp THD -31.0 dB at 50 mVpp and -23.8 dB at 200 mVpp at tt (extracted), mostly second harmonic from both CCCIIs, because their X stages' NMOS and PMOS halves carried 41 and 27 uA of signal.
+     - serious
+     - The CCCII's X stage runs both halves at equal gm/I (XM12 27.6/0.5 in moderate inversion, XM13 300/0.5 in weak inversion) and its followers carry IB/2 and 5/4 IB, which holds the X-to-Y offset flat with IB (note on the CCCII's equal signal shares). C1 and C2 are now eight MIM units each and R2 four, so C1 R1/(C2 Rx1) is near 4 and bp swings half as much at f0 for the same f0 and Q. The DDCC's sensing cascodes, which sat in triode (S2), also added distortion.
+     - own row thd_f0 (bench thd_f0), cccii bench (share_ratio, hd2x_db)
+     - Worst of lp and bp at f0 with 100 mVpp -42.2 dB (ss_cold, lp) to -51.0 dB (ss_hot) against -40: met. The first release read -26.1 dB at tt on the same bench (extracted core of 04cba45). At 200 mVpp, printed and not bound, lp and bp read -41.1 to -46.2 dB at tt, and down to -22.9 dB at ss_cold, where the DDCC's sourced X current clamps near 50 uA. The X stage's share ratio is 1.00 to 1.11 at 80 uA and 1.07 to 1.21 at 40 uA over the corners (1.48 to 1.62 before).
+   * - S2
+     - After power-up at ff_hot the CCCIIs' mirror cascodes sat 170 to 215 mV below saturation and the DDCC's sensing cascodes 245 to 267 mV, because their gates came from small diodes that do not track the short lvt PMOS they protect.
+     - serious
+     - DDCC: the sensing mirror is 0.7 um long, its cascodes short and wide, and pcz, ncz and ncas come from replica cells of the protected device under the cascode (note on the DDCC sensing headroom). CCCII: casp and casn come from replica stacks on the IB/16 branches. The CCCII's low-voltage cascode mirrors cannot be saturated at ff_hot, because the diode side needs Vsg14 >= Vdsat14 + Vdsat15 + 100 mV and the lvt PMOS gives 169 mV against 245 mV there, and every other topology tried lost copy gain, Z-path phase or XM12's room at ss_cold (note on the CCCII mirror cascodes).
+     - own row ddcc_headroom, own row cccii_headroom over every signal device at IB = 20, 160 and 188 uA
+     - ddcc_headroom 64.1 mV (ff_hot) to 107.4 mV against 50: met (-264 mV at ff_hot before). cccii_headroom 8.7 (tt), 23.2 (ss_cold), 0.6 (ss_hot), 20.4 (ff_cold) and -188.8 mV (ff_hot) against 50: missed, in signoff/pending with the attempts. return_balance at ff_hot improved from -41.1 to -42.7 dB.
+   * - S3
+     - hp at 5 f0 stands +1.46 to +2.26 dB at ff_hot with IB2 = 100 uA (extracted), where an ideal biquad of that Q reads about -0.8 dB, and no row read that bias.
+     - serious
+     - The lag that does not scale with Rx2 lies in CCCII2's Y-to-Z- path: about 0.25 ns from the yn follower and about 0.2 ns from each PMOS mirror at ff_hot (note on CCCII2's damping path). Four changes to that path each cost THD at f0 or headroom. What was kept: the DDCC's Z+ lead capacitor at 0.32 pF, which takes part of the loop's lag out and compresses the spread of hp at 5 f0 over IB2 at ff_hot from 2.2 to 1.5 dB, and the hp tap of R1 at 0.85 (was 7/8), which centres that spread on 0 dB.
+     - own row passband_q (ac at IB2 = 12.5 and 100 uA), row passband
+     - passband_q 0.10 to 0.79 dB (ff_hot) against 1 dB: met. passband at the default biases 0.06 to 0.21 dB. The IB2-dependent lag itself remains, and the row holds by centring, not by removing it.
+   * - S4
+     - The settle reader reads the last microsecond only, so a filter stuck at a rail passes with 0 mV.
+     - serious
+     - The reader also refuses a record whose bp swing in the burst is under half of the ac gain at f0 times 200 mVpp, or whose final bp level is more than 20 mV from the operating point of the same bias, and the default biases join the four bias ends. The bench writes each bias's operating point and ac response for the reader.
+     - row settle, tests/test_settle.py (a record stuck at a rail and one that never sees the burst both fail)
+     - settle_mv at most 8.7e-5 mV, least burst ratio 0.586 (ss_cold, IB1 = 160 uA, IB2 = 12.5 uA), every bias ends within 3.2 uV of its operating point: met. The first release's extracted core would have been refused at that bias (ratio 0.454 at tt), where the 200 mVpp burst overloads the DDCC.
+   * - S5
+     - About 21 Ohm of wiring in series with each CCCII's X, which the capacitance-only extraction cannot see, would move f0 by about -3 %.
+     - serious
+     - x is a met3 plate over XM12 and XM13 joined to six met2 buses by via2 runs, the x pin is 5 um tall, and the core reaches it with a via array over the whole pin and a 2.5 um met4 drop.
+     - runs/cccii_rc.md (python3 runs/cccii_rc.py, an RC extraction of the drawn CCCII alone), rows f0 and f0_typical
+     - Rx at 80 uA and tt 422.7 Ohm on the RC extraction against 419.3 Ohm on the schematic, +0.82 %, within the 1 % aim.
+   * - S6
+     - The DDCC's XM2 input-pair pieces shared one well compartment while every XM1 piece had its own, so their well walls differed.
+     - serious
+     - Every input-pair piece sits alone in its compartment with a wall 1.065 um from its gate on both sides (note on the DDCC layout). The kit's models carry no well-proximity terms, so no run shows the effect itself.
+     - the layout script, lvs of sasbiq_ddcc, stretch row lp_offset
+     - LVS and DRC clean (signoff/sasbiq_core.toml). lp_offset -57.8 and +46.4 mV at mean minus and plus three sigma over 30 samples (-50.8 and +52.2 mV before): stretch, missed as before.
+   * - S7
+     - The MIM array takes 20 dummy units and an empty strip, about 40 % of the core.
+     - area
+     - Not in this release. The second release's plan draws a compact core with the bias block and DACs as its third step.
+     - the drawn filter, later
+     - The array is now 4 by 4 active units of 35.4 um in a ring of dummies. The core's LVS area figure is 172,590 um2.
+   * - S8
+     - The layout scripts use four styles, eight via procs and typed column coordinates.
+     - maintainability
+     - Not in this release, with S7. The MIM array is now drawn from its unit side, and the CCCII's columns are laid out in one channel.
+     - the drawn filter, later
+     - The block scripts hold about 1,700 lines of Tcl.
+   * - S9
+     - The README's schematic column named a run that no committed record held.
+     - records
+     - ``make record_schematic`` runs every bench that a row reads on the schematic into runs/schematic_sasbiq.csv beside runs/signoff_sasbiq.csv, and ``python3 -m sasbiq.results`` takes the README's sch column from it.
+     - runs/schematic_sasbiq.csv, tests/test_record_signoff.py
+     - Both records name their command and tree.
+
+Review of the second-release plan
+---------------------------------
+
+One more review read the second-release plan before any issue was built. Its findings on the coded bias are covered by that step of the plan, which is not built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 14 24
+
+   * - fault
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure of the run
+   * - P1
+     - A DAC that steers unused units to vss draws full scale at every code, which breaks the power row.
+     - serious
+     - Unselected groups are switched off, and iref runs through one PMOS diode.
+     - the coded bias (power_internal, power)
+     - Not built in this release.
+   * - P2
+     - Reset codes that are not zero double the bias when the pins are also driven.
+     - serious
+     - An enable bit cleared by rst_n, a weak pull-up that turns the DACs off with iref open, and every locked bench leaves iref open.
+     - the coded bias (every locked row, the reset test)
+     - Not built in this release.
+   * - P3
+     - Equal halves and a ratio of 4 reach about -39 dB at 200 mVpp at f0 by nodal algebra, not -40 dB.
+     - serious
+     - thd_f0 is rated at 100 mVpp and prints 200 mVpp beside it. The ratio is taken in C1 and C2, never in R1.
+     - own row thd_f0
+     - -42.2 to -51.0 dB at 100 mVpp: met. At 200 mVpp the worse of lp and bp reads -41.1 dB at tt and -22.9 dB at ss_cold (S1).
+   * - P4
+     - DAC codes outside the verified bias range oscillate or leave CCCII1 unbiased, and a slow part needs about 186 uA.
+     - serious
+     - LSB 0.8 uA, codes clamped in the logic, CCCII1 checked at 188 uA.
+     - the coded bias (logic bench), cccii bench at 188 uA
+     - The cccii bench now runs 188 uA (S2). The clamping logic is not built in this release.
+   * - P5
+     - A DAC of 255 unit instances multiplies the run time of every whole-filter bench.
+     - serious
+     - One kit device per binary group in the schematic, and the drawn DAC signed off in its own configuration.
+     - the coded bias (CI time)
+     - Not built in this release.
 
 Findings not taken
 ------------------
