@@ -30,4 +30,4 @@ ff_cold    11.96     -49.0    -43.4    -35.0    -41.0       -35.6       -26.7
 ff_hot     11.23     -49.4    -43.5    -37.5    -41.8       -36.0       -28.9
 =========  ========  =======  =======  =======  ==========  ==========  ==========
 
-At 200 mVpp, which is printed and not bound, ss_cold breaks away from the other corners. The DDCC's sourced X current clamps near 50 uA there (74 uA before its sensing mirror was lengthened for headroom), and hp at f0 needs about 62 uA peak with 200 mVpp at Q near 1. A wider input range at f0 needs more room for the DDCC's sensing PMOS at -40 C, which the second release does not plan.
+At 200 mVpp, which is printed and not bound, ss_cold breaks away from the other corners. The DDCC's sourced X current clamps near 50 uA there (74 uA before its sensing mirror was lengthened for headroom), and the X current at f0 reaches about 60 uA peak with 200 mVpp at Q near 1. A wider input range at f0 needs more room for the DDCC's sensing PMOS at -40 C, which the second release does not plan.
