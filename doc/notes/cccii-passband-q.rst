@@ -69,3 +69,8 @@ Attempts
 =  ==========================================  =========================================================  ===================
 
 Attempts 2 to 4 are schematic runs of the cccii, thd_f0 and ac benches at five corners on scratch copies of the cell. The row stays missed at ff_hot, with 1.55 dB as the best figure on the extracted core (the cell of 041e686 drawn) and 1.60 dB on the committed one. The PMOS mirrors cannot be made faster at ff_hot without taking room from XM12 at ss_cold, so the route left is attempt 4. A PMOS X stage and follower at L = 0.35 take half the gate capacitance off yn, but the equal signal shares then need their own sizing, with XM13 sparser and the followers' currents and densities re-balanced, and each step of that has to be held against thd_f0 at ss_cold and ff_cold.
+
+What was kept
+-------------
+
+Once the CCCII and the DDCC of the second release were merged and f0 was recentred (MIM unit 35.4 um), hp at 5 f0 on the extracted core spanned -0.63 to +1.54 dB at ff_hot between IB2 = 12.5 and 100 uA with the 7/8 tap, 2.2 dB against a 2 dB window, so no tap could meet the row. The DDCC's Z+ lead capacitor XCFF (note on the DDCC's Z+ lag) leads the whole loop, the damping term included, and at 0.32 pF instead of 0.15 pF it brought the 100 uA point down by about 0.5 dB and left the 12.5 uA point where it was, for a span of 1.55 dB (schematic trial at 8.5, 10.5 and 12.5 um at tt and ff_hot, then the extracted core at the five corners). The tap then moved from 7/8 to 0.85 (Ra 240 Ohm, Rb 1.36 kOhm, R1 unchanged), which centres the spread on 0 dB. The whole run on the tree 2febc13 reads passband_q from 0.10 to 0.79 dB (ff_hot, both ends) and the passband row at the default biases from 0.06 to 0.21 dB. The lag that grows with IB2 is still there, and the row holds by centring it.

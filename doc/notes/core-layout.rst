@@ -36,3 +36,5 @@ LVS first reported vdd and vss shorted. The vdd and vss columns at the west edge
 The channel trunks were first laid at a 4 um pitch, which leaves 1.5 um between a 3 um trunk and its neighbour against the 1.6 um met5 spacing (m5.2). They now keep 2 um, with lp held level with the MIM array's lp port.
 
 Two benches read names that the extraction renumbers. The noise post took R1's share of the output noise by instance name, and the cccii bench reads the operating points of named devices for cccii_headroom. The signed-off noise bench now prints the total alone, and the cccii bench keeps the schematic CCCII. Its DC operating points cannot move with a capacitance-only extraction, and the cell has no resistor.
+
+When C1 and C2 became eight units each, the MIM array lost a row and its bp port fell from 141 to 121 um, below the bp trunk at 137 um. The riser from the port to the trunk was drawn from the trunk's y to the port's y as a box, which Magic then drew from the port's top edge up and left 0.2 um of met5 short of the via4 on the port. DRC reported met5 spacing and area at the port, and LVS found the eight C1 top plates on a net of their own. The riser now spans the lower to the higher of the two. The array's lp port no longer sits level with the lp trunk either, so the trunk ends on a via4 over the array's lp spine.

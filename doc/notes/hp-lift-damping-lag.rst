@@ -16,3 +16,5 @@ The split Z- output cancels the lag term in qn, but a review of it found that th
 With the 6/7 tap HP at tt was within 0.15 dB of the ideal shape from 50 to 150 MHz. The correction is exact only near the default IB2, because the DDCC's share of the lag does not scale with Rx2. With the final 7/8 tap, HP at 5 f0 reads -0.44 to -0.63 dB from 0 dB at IB2 = 12.5 uA and -0.35 to +0.95 dB at IB2 = 100 uA over the five corners. Against an ideal biquad at the measured Q it stands 0.77 to 0.97 dB low at 12.5 uA and 0.31 to 1.66 dB high at 100 uA (`signoff sim signoff/sasbiq.toml ac --at ib2=12.5e-6,100e-6` at the five corners on commit e98f309). No row looks there, and the datasheet must give HP at the IB2 ends.
 
 Figures: `signoff sim signoff/sasbiq.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --samples 0` on each variant, scratch cores with behavioural blocks or with the tap built from res_high_po units, and the whole `signoff run signoff/sasbiq.toml` on commits c47b65d and e98f309, all on the schematic.
+
+In the second release the DDCC's sensing mirror and the CCCII's X stage changed, the Z+ lead capacitor grew to 0.32 pF, and the tap moved to 0.85 (Ra four 960 Ohm units, Rb four 5.44 kOhm units). hp at 5 f0 is now held by the own row passband_q at IB2 = 12.5 and 100 uA as well (note on CCCII2's damping path and hp at the top of the IB2 range).
