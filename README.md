@@ -27,11 +27,11 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 
 | output | transfer | at the default biases |
 |---|---|---|
-| hp | (7/8) s^2 / D | unity above f0 |
+| hp | 0.85 s^2 / D | unity above f0 |
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 lags a few degrees at f0, and that lag acts on the high-pass response as a gain of about 8/7, so hp is taken at Rb/(Ra + Rb) = 7/8 of x. The CCCII X resistance Rx goes as about IB^-0.82 in this design (the plan assumed IB^-0.5), so f0 goes as about IB1^0.41 and Q spans about 0.37 to 3.65 over the IB2 range at IB1 = 80 uA (runs/q_ib2.csv, extracted core at tt).
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 and the DDCC lags a few degrees at f0, and that lag acts on the high-pass response as a gain a little over 1, larger at high IB2, so hp is taken at Rb/(Ra + Rb) = 0.85 of x, which centres hp at 5 f0 between IB2 = 12.5 and 100 uA. C1 R1/(C2 Rx1) is near 4, so bp swings half as much at f0 as it would with C1 R1 = C2 Rx1, which keeps the conveyors linear at the frequency that the filter selects. The CCCII X resistance Rx goes as about IB^-0.70 in this design (the plan assumed IB^-0.5), because its X stage runs near weak inversion, so f0 goes as about IB1^0.35.
 
 ## Pins
 
@@ -42,7 +42,7 @@ D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X v
 | vcm | input | mid-rail reference, vdd/2 through a source resistance (50 Ohm on the test board) |
 | ib1 | input | bias current into the pin from a source at vdd, 20 to 160 uA (default 80 uA), tunes f0. The pin sits at least 0.3 V below vdd |
 | ib2 | input | bias current into the pin from a source at vdd, 12.5 to 100 uA (default 40 uA), sets Q. The pin sits at least 0.3 V below vdd |
-| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 175 Ohm (Ra parallel to Rb) |
+| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 205 Ohm (Ra parallel to Rb) |
 
 The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which sasbiq ties together.
 
@@ -52,8 +52,8 @@ The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which 
 |---|---|---|
 | sasbiq | cells/sasbiq.spice | core and bias, with xs joined to x |
 | sasbiq_core | cells/sasbiq_core.spice | DDCC, two CCCIIs, R1 as Ra and Rb with hp at their junction, R2, C1, C2. Its ports x and xs let the stability testbench break the DDCC loop inside the filter |
-| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC: two degenerated NMOS input pairs with split tails, a folded cascode, a class-AB X follower and cascoded Z+ and Z- mirrors, Z- at 4/3 of the X current |
-| sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice, its loop NMOS in isolated p-wells with the body on the source |
+| sasbiq_ddcc | cells/sasbiq_ddcc.spice | class-AB DDCC: two degenerated NMOS input pairs with split tails, a folded cascode, a class-AB X follower and cascoded Z+ and Z- mirrors, Z- at 4/3 of the X current, every cascode gate from a replica of the device that it protects, and a 0.32 pF lead capacitor from X to Z+ |
+| sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice, its loop NMOS in isolated p-wells with the body on the source, both halves of its X stage at equal gm/I so that they carry equal signal, and its cascode gates from replica stacks |
 | sasbiq_bias | cells/sasbiq_bias.spice | low-voltage cascode inputs for ib1 and ib2, 1:1 copies to each CCCII, and the DDCC's own bias from a resistor reference, which does not follow IB1 |
 
 Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS. The top level and the bias block carry an estimated wire capacitance on each net. The drawn cells (core, DDCC and CCCII) carry none, because an ideal capacitor fails LVS and the extraction of their layout gives the wiring. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q. The CCCIIs' Z- outputs lag their X currents, which leaves a residue in phase with x, so the DDCC's Z- is drawn at 4/3 of its X current to cancel it.
@@ -67,19 +67,19 @@ The filter core is drawn by a Magic Tcl script from the kit's device generators,
 | file | draws |
 |---|---|
 | layout/sasbiq_core.tcl | the core: placement, met4 and met5 wiring, the core's ports |
-| layout/sasbiq_ddcc.tcl | the DDCC, seven rows with routing channels between them |
+| layout/sasbiq_ddcc.tcl | the DDCC, eight rows with routing channels between them |
 | layout/sasbiq_cccii.tcl | the CCCII, seven rows, placed twice |
 | layout/sasbiq_passives.tcl | R1 and R2 as one row of res_high_po strips, C1 and C2 as one MIM array |
 | layout/common.tcl | the few procs that every block uses |
 
 ![sasbiq_core layout](doc/img/sasbiq_core.png)
 
-The core is 427.2 um by 393.0 um, or 0.168 mm2 (the area figure of signoff's LVS). Most of it is the array of 36.8 um MIM units (67,228 um2). The DDCC takes 23,378 um2 and each CCCII 7,294 um2.
+The core is 418.8 um by 412.1 um, or 0.173 mm2 (the area figure of signoff's LVS). Most of it is the array of 35.4 um MIM units (53,675 um2 with its dummy ring). The DDCC takes 25,456 um2 and each CCCII 7,294 um2. A compact core is later work.
 
 The layout keeps the matching that the offset and f0 spread need:
-- The DDCC's two input pairs are each split ABBA along one row with end dummies, every piece in its own p-well inside one deep n-well and tapped to its source. The fold sources XMF1/2 and the NMOS mirror XMNL1/2 are in common centroid with dummies, and the Z+ sensing copies are interdigitated.
-- Each CCCII's loop reads XM10, XM12, XM13, XM11, so that the loop's two gate-source sums share a centroid. XM10 and XM12 sit in their own deep n-wells. The X-current copies and the Z- mirrors are split into equal units in common centroid with end dummies.
-- Rb and R2 are interdigitated in one row of strips with a dummy at each end, and the four short Ra units sit at the row's west end, next to the DDCC's x port. C1's four units sit at the centre of the 4 by 5 active array, inside a ring of dummy units.
+- The DDCC's two input pairs are each split ABBA along one row with end dummies, every piece in its own p-well and its own n-well compartment inside one deep n-well, tapped to its source, so every piece sees its well wall 1.065 um from its gate on both sides. The fold sources XMF1/2 and the NMOS mirror XMNL1/2 are in common centroid with dummies, and the Z+ sensing copies are interdigitated.
+- Each CCCII's loop reads XM10, XM12, XM13, XM11, so that the loop's two gate-source sums share a centroid. XM10 and XM12 sit in their own deep n-wells. The X-current copies and the Z- mirrors are split into equal units in common centroid with end dummies. x is a met3 plate over XM12 and XM13, joined to six met2 buses by via2 runs, and the core reaches its 5 um pin with a via array and a 2.5 um met4 drop, so the wiring adds 0.82 % to Rx (runs/cccii_rc.md, an RC extraction of the drawn CCCII alone).
+- Rb and R2 are interdigitated in one row of strips with a dummy at each end, and the four short Ra units sit at the row's west end, next to the DDCC's x port. C1 and C2, eight units each, sit in common centroid in a 4 by 4 active array inside a ring of dummy units.
 
 signoff/sasbiq.toml gives sasbiq_core its layout with `parasitics = "c"`, so every bench of the filter simulates the extracted core (capacitance only), and the ddcc block bench the DDCC's own extraction. It lists the DDCC and the CCCII beside the core and the bias block, so that their block benches and `--schematic` runs find their subcircuits. The cccii bench keeps the schematic CCCII, because it reads the operating points of named devices, which the extraction renumbers. The stability bench breaks the loop between x and xs, which stay separate nets of the drawn core.
 
@@ -87,9 +87,9 @@ signoff/sasbiq_core.toml judges the drawn cells alone: DRC in Magic and in the k
 
 ## Model
 
-sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget from block figures at one corner, with no transistor run. It solves the small-signal filter with the conveyors' gains and their phase at 10 MHz, the node capacitance and conductance that add to C1, C2 and R2, and the test board's loads, and reads f0 and Q from the band-pass response as the benches do. The source paper's equations are printed beside the result. Unit counts (4 and 16 MIM units, four Ra, four Rb and eight R2 units) and the 1:1 bias copies are the design's, typed into the model, so a slip in a netlist shows as disagreement.
+sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget from block figures at one corner, with no transistor run. It solves the small-signal filter with the conveyors' gains and their phase at 10 MHz, the node capacitance and conductance that add to C1, C2 and R2, and the test board's loads, and reads f0 and Q from the band-pass response as the benches do. The source paper's equations are printed beside the result. Unit counts (8 and 8 MIM units, four Ra, four Rb and four R2 units) and the 1:1 bias copies are the design's, typed into the model, so a slip in a netlist shows as disagreement.
 
-The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot and from the records of the tree 8c9d8e4, the model's f0 = 11.37 MHz, Q = 1.02 and 295 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 57 % and res_high_po sheet 33 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
+The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot and from the records of the tree 5d5f497, the model's f0 = 11.19 MHz, Q = 0.95 and 161 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 52 % and res_high_po sheet 36 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
 
 The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
 
