@@ -42,7 +42,8 @@ def main():
     text = [
         "# Crossing corners",
         "",
-        f"Written by `python3 runs/crossings.py`, which ran `{' '.join(command)}` on the schematic of the tree {tree()} "
+        f"Written by `python3 runs/crossings.py`, which ran `{' '.join(command)}` on the extracted core, with the "
+        f"bias block and the cccii bench's CCCII schematic, of the tree {tree()} "
         f"(exit status {result.returncode}). The corners are those of runs/crossings.toml:",
         "",
         "| corner | process | vdd (V) | temp (C) | res and cap |",
