@@ -105,7 +105,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ## Results
 
-The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from one `signoff sim --schematic` of the same benches, which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. That run ended SIGNOFF PASS with both of its planted faults caught, and only the two stretch rows are missed. Rows not met are listed in signoff/pending with their reasons. The [datasheet](doc/datasheet.md) gives the same rows as minimum, typical and maximum, with the recorded sweeps and the model beside them. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
+The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from the record of one `signoff sim --schematic` of the same benches (runs/schematic_sasbiq.csv, written by `make record_schematic`), which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. That run ended SIGNOFF PASS with both of its planted faults caught, and only the two stretch rows are missed. Rows not met are listed in signoff/pending with their reasons. The [datasheet](doc/datasheet.md) gives the same rows as minimum, typical and maximum, with the recorded sweeps and the model beside them. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
 Figures of `signoff run signoff/sasbiq.toml` on the tree a7fcdd7, 2026-12-25. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac tune qtune thd noise power stab bandwidth bandwidth_default settle cccii ddcc model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same tree. sch marks a schematic simulation and ext the extracted core, a miss is marked *missed*, and a blank cell gave no figure in that run.
@@ -141,7 +141,7 @@ On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice, Magic and signo
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make ac
     PATH=$PWD/.venv/bin:$PATH make test
 
-The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make model IB1=80u IB2=40u CORNER=ff` (f0, Q, noise and error budget from the model, with no transistor run), `make params` (the model's block parameters at every corner, into runs/params, about 3 minutes), `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), and its plots from the records in runs/ alone, and `make record_signoff` copies the figures of the last whole `make signoff` into the two records that it reads (runs/signoff_sasbiq.csv and runs/signoff_sasbiq_core.csv). Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) and `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md).
+The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make model IB1=80u IB2=40u CORNER=ff` (f0, Q, noise and error budget from the model, with no transistor run), `make params` (the model's block parameters at every corner, into runs/params, about 3 minutes), `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (thd_f0, tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), and its plots from the records in runs/ alone, `make record_signoff` copies the figures of the last whole `make signoff` into the two records that it reads (runs/signoff_sasbiq.csv and runs/signoff_sasbiq_core.csv), and `make record_schematic` runs every bench that a row reads on every cell's schematic at the five corners into runs/schematic_sasbiq.csv, the sch column of the results table. Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md), `python3 runs/cccii_rc.py` (Rx of an RC extraction of the drawn CCCII alone against its schematic, into runs/cccii_rc.md) and `python3 runs/cccii_zlag.py tt ff_hot` (the CCCII's Y-to-Z- transfer over IB on the schematic and the drawn cell, into runs/cccii_zlag.md).
 
 `make sweeps` runs the longer sweeps of the extracted core, one `signoff sim` at a time at -j 3 (about 45 minutes, 30 of them the mismatch run), and writes one record in runs/ for each. runs/responses.csv holds the lp, bp and hp gains from 100 kHz to 1 GHz at every locked corner, runs/f0_ib1.csv and runs/q_ib2.csv hold f0 and Q over the IB1 and IB2 ranges at every locked corner beside the model's, runs/thd_amplitude.csv holds the low-pass THD from 50 to 400 mVpp at 1 MHz and at the tt f0, runs/noise_spectrum.csv holds the band-pass noise density at every locked corner beside the model's, and runs/mismatch_tt.csv holds f0 and the low-pass offset of 200 fixed-seed mismatch samples at tt. Each record has its own target as well (make sweep_responses, sweep_f0, sweep_q, sweep_thd, sweep_noise and sweep_mismatch), and `python3 runs/sweeps.py model` fills in the model columns of the three records that have them without running the transistors again.
 
