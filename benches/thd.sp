@@ -1,4 +1,4 @@
-sasbiq low-pass distortion
+sasbiq distortion of lp, bp and hp
 .param ib1=80e-6 ib2=40e-6 amp=0.2 freq=1e6
 
 * at least 4 us of settling, then eight periods, so the second half always holds three whole periods
@@ -10,7 +10,8 @@ vsig src mid dc 0 sin(0 {amp/2} {freq})
 
 .control
 set num_threads=1
+save v(lp) v(bp) v(hp) v(vin)
 run
-write thd.raw v(lp) v(vin)
+write thd.raw v(lp) v(bp) v(hp) v(vin)
 .endc
 .end

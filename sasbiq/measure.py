@@ -373,9 +373,13 @@ def qtune_figures(directory):
 
 
 def thd_figures(directory):
-    raw = read_raw(Path(directory) / "thd.raw", ("v(lp)", "v(vin)"))
-    thd_db, amplitude = distortion(raw.scale, raw.vector("v(vin)"), raw.vector("v(lp)"))
-    return {"thd_db": thd_db, "lp_amp_mv": amplitude * 1e3}
+    raw = read_raw(Path(directory) / "thd.raw", ("v(lp)", "v(bp)", "v(hp)", "v(vin)"))
+    source = raw.vector("v(vin)")
+    thd_db, amplitude = distortion(raw.scale, source, raw.vector("v(lp)"))
+    figures = {"thd_db": thd_db, "lp_amp_mv": amplitude * 1e3}
+    for name in ("bp", "hp"):
+        figures[f"{name}_thd_db"] = distortion(raw.scale, source, raw.vector(f"v({name})"))[0]
+    return figures
 
 
 def thd_f0_figures(directory):

@@ -5,6 +5,7 @@ import pytest
 
 from conftest import figures, run_cli, write_bandpass, write_raw
 from sasbiq.measure import MeasureError, distortion, thd_f0_figures, thd_figures
+from sasbiq.raw import RawFileError
 
 
 def uneven_time(stop, step, seed=7):
@@ -24,13 +25,56 @@ def record(time, harmonics, frequency=1.01e6, amplitude=0.1, level=0.9, delay=37
     return vin, lp
 
 
+def write_thd(directory, time, outputs, ascii=False, **options):
+    """thd.raw with one output per name in outputs, each with its own harmonics."""
+    vectors = {"time": time}
+    for name, harmonics in outputs.items():
+        vin, vectors[f"v({name})"] = record(time, harmonics, **options)
+    vectors["v(vin)"] = vin
+    return write_raw(directory / "thd.raw", "Transient Analysis", vectors, ascii=ascii)
+
+
+THREE_OUTPUTS = {"lp": {2: 0.01}, "bp": {3: 0.005}, "hp": {2: 0.03, 5: 0.01}}
+
+
 def test_second_harmonic_of_one_percent(tmp_path):
     time = uneven_time(12e-6, 1 / 1.01e6 / 60)
-    vin, lp = record(time, {2: 0.01})
-    write_raw(tmp_path / "thd.raw", "Transient Analysis", {"time": time, "v(lp)": lp, "v(vin)": vin})
+    write_thd(tmp_path, time, {"lp": {2: 0.01}, "bp": {}, "hp": {}})
     result = thd_figures(tmp_path)
     assert result["thd_db"] == pytest.approx(-40, abs=0.2)
     assert result["lp_amp_mv"] == pytest.approx(100, rel=0.002)
+
+
+def test_each_output_has_its_own_thd(tmp_path):
+    time = uneven_time(12e-6, 1 / 1.01e6 / 60)
+    write_thd(tmp_path, time, THREE_OUTPUTS)
+    result = thd_figures(tmp_path)
+    assert result["thd_db"] == pytest.approx(-40, abs=0.2)
+    assert result["bp_thd_db"] == pytest.approx(20 * math.log10(0.005), abs=0.2)
+    assert result["hp_thd_db"] == pytest.approx(10 * math.log10(0.03 ** 2 + 0.01 ** 2), abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [("lp", "bp"), ("bp", "hp"), ("lp", "hp")])
+def test_swapped_outputs_give_swapped_figures(tmp_path, first, second):
+    time = uneven_time(12e-6, 1 / 1.01e6 / 60)
+    names = {"lp": "thd_db", "bp": "bp_thd_db", "hp": "hp_thd_db"}
+    write_thd(tmp_path, time, THREE_OUTPUTS)
+    straight = thd_figures(tmp_path)
+    write_thd(tmp_path, time, dict(THREE_OUTPUTS, **{first: THREE_OUTPUTS[second], second: THREE_OUTPUTS[first]}))
+    swapped = thd_figures(tmp_path)
+    assert swapped[names[first]] == pytest.approx(straight[names[second]], abs=0.01)
+    assert swapped[names[second]] == pytest.approx(straight[names[first]], abs=0.01)
+    assert abs(swapped[names[first]] - swapped[names[second]]) > 5
+
+
+@pytest.mark.parametrize("missing", ["bp", "hp"])
+def test_missing_output_fails(tmp_path, missing):
+    time = uneven_time(12e-6, 1 / 1.01e6 / 60)
+    write_thd(tmp_path, time, {name: size for name, size in THREE_OUTPUTS.items() if name != missing})
+    with pytest.raises(RawFileError, match=rf"vector v\({missing}\) not found"):
+        thd_figures(tmp_path)
+    result = run_cli("thd", tmp_path)
+    assert result.returncode != 0 and result.stdout == "" and f"v({missing})" in result.stderr
 
 
 def test_harmonics_add_in_power():
@@ -58,19 +102,21 @@ def test_too_few_periods_fail(tmp_path):
     vin, lp = record(time, {2: 0.01})
     with pytest.raises(MeasureError, match="whole input periods"):
         distortion(time, vin, lp)
-    write_raw(tmp_path / "thd.raw", "Transient Analysis", {"time": time, "v(lp)": lp, "v(vin)": vin})
+    write_thd(tmp_path, time, THREE_OUTPUTS)
     result = run_cli("thd", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
 
 
 def test_cli_prints_thd(tmp_path):
     time = uneven_time(12e-6, 1 / 1.01e6 / 60)
-    vin, lp = record(time, {3: 0.003})
-    write_raw(tmp_path / "thd.raw", "Transient Analysis", {"time": time, "v(lp)": lp, "v(vin)": vin}, ascii=True)
+    write_thd(tmp_path, time, {"lp": {3: 0.003}, "bp": {2: 0.02}, "hp": {4: 0.001}}, ascii=True)
     result = run_cli("thd", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert list(values) == ["thd_db", "lp_amp_mv", "bp_thd_db", "hp_thd_db"]
     assert values["thd_db"] == pytest.approx(20 * math.log10(0.003), abs=0.2)
+    assert values["bp_thd_db"] == pytest.approx(20 * math.log10(0.02), abs=0.2)
+    assert values["hp_thd_db"] == pytest.approx(-60, abs=0.2)
 
 
 # distortion at f0
