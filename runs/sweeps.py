@@ -41,6 +41,7 @@ TUNING_IB1 = (20e-6, 40e-6, 60e-6, 80e-6, 100e-6, 120e-6, 140e-6, 160e-6)
 DAMPING_IB2 = (12.5e-6, 25e-6, 40e-6, 70e-6, 100e-6)
 THD_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
 THD_FREQUENCY = 1e6
+THD_COLUMNS = {"lp_thd_db": "thd_db", "bp_thd_db": "bp_thd_db", "hp_thd_db": "hp_thd_db"}
 RESPONSE_GRID = (1e5, 1e9, 20)
 NOISE_GRID = (1e3, 100e6, 10)
 NOISE_AGREEMENT = 0.01
@@ -432,20 +433,24 @@ def thd(cores, tree_name):
         frequencies = [THD_FREQUENCY]
 
     run = SignoffRun("thd", ["thd"], ["tt"], {"amp": THD_AMPLITUDES, "freq": frequencies, **DEFAULTS}, cores).run()
+    empty = [""] * len(THD_COLUMNS)
     rows = []
     for frequency in [THD_FREQUENCY, center]:
         for amplitude in THD_AMPLITUDES:
             if frequency is None:
-                rows.append(["tt", "", f"{amplitude:g}", "", missing])
+                rows.append(["tt", "", f"{amplitude:g}", *empty, missing])
                 continue
+            where = label("tt", {"amp": amplitude, "freq": frequency, **DEFAULTS})
             try:
-                figure = run.figure("thd", "thd_db", label("tt", {"amp": amplitude, "freq": frequency, **DEFAULTS}))
-                rows.append(["tt", hz(frequency), f"{amplitude:g}", f"{figure:.5g}", "ok"])
+                figures = [f"{run.figure('thd', name, where):.5g}" for name in THD_COLUMNS.values()]
+                rows.append(["tt", hz(frequency), f"{amplitude:g}", *figures, "ok"])
             except ERRORS as error:
-                rows.append(["tt", hz(frequency), f"{amplitude:g}", "", reason(error)])
+                rows.append(["tt", hz(frequency), f"{amplitude:g}", *empty, reason(error)])
     notes.append("Default biases, IB1 = 80 uA and IB2 = 40 uA. amp_vpp is the source's peak-to-peak amplitude.")
-    return write_record("thd", "Low-pass THD against input amplitude at tt", cores, [ac_run, run],
-                        ["corner", "freq_hz", "amp_vpp", "thd_db", "status"], rows, notes, tree_name=tree_name)
+    notes.append("lp_thd_db is the thd bench's thd_db, the figure of row thd at 200 mVpp and 1 MHz. A row fails "
+                 "as a whole when any of its three outputs has no figure.")
+    return write_record("thd", "THD of lp, bp and hp against input amplitude at tt", cores, [ac_run, run],
+                        ["corner", "freq_hz", "amp_vpp", *THD_COLUMNS, "status"], rows, notes, tree_name=tree_name)
 
 
 def noise(cores, tree_name):

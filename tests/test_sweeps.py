@@ -166,6 +166,53 @@ def test_reported_failures_of_a_mismatch_run():
     assert sweeps.reported_failures(run.read(""), "ac", where) is None
 
 
+# THD record
+
+def thd_record(tmp_path, monkeypatch, stdout):
+    """Run the thd sweep on printed figures, return its commands and record."""
+    (tmp_path / "runs").mkdir()
+    commands = []
+
+    def run(self):
+        commands.append(self.line)
+        self.minutes = 0.5
+        return self.read(stdout)
+
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    monkeypatch.setattr(sweeps.SignoffRun, "run", run)
+    ok = sweeps.thd(3, "abc1234")
+    return ok, commands, sweeps.read_record(tmp_path / "runs" / "thd_amplitude.csv")
+
+
+def test_thd_record_holds_each_output(tmp_path, monkeypatch):
+    stdout = (CASES / "sweeps_stdout.txt").read_text()
+    ok, commands, (comments, header, rows) = thd_record(tmp_path, monkeypatch, stdout)
+    assert not ok
+    assert "--at amp=0.05,0.1,0.15,0.2,0.3,0.4 --at freq=1000000.0,9458000.0" in commands[1]
+    assert "# tt band-pass f0 from the ac run above: 9458000 Hz, rounded to 1 kHz." in comments
+    assert header == ["corner", "freq_hz", "amp_vpp", "lp_thd_db", "bp_thd_db", "hp_thd_db", "status"]
+    assert len(rows) == 12
+    at = {(row[1], row[2]): row for row in rows}
+    assert at[("1e+06", "0.2")] == ["tt", "1e+06", "0.2", "-68.316", "-51.095", "-46.102", "ok"]
+    assert at[("9.458e+06", "0.1")] == ["tt", "9.458e+06", "0.1", "-52.327", "-47.312", "-40.137", "ok"]
+
+    # one output without a figure fails its whole row
+    assert at[("1e+06", "0.3")][3:] == ["", "", "", "failed: hp_thd_db = nan is not finite"]
+    assert at[("9.458e+06", "0.4")][3:6] == ["", "", ""]
+    assert at[("9.458e+06", "0.4")][6].startswith("failed: no line 'thd_db = number' was printed")
+
+
+def test_thd_record_without_f0(tmp_path, monkeypatch):
+    stdout = (CASES / "sweeps_stdout.txt").read_text()
+    stdout = "\n".join(line for line in stdout.splitlines() if not line.startswith("ac tt ib1=8e-05 ib2=4e-05:"))
+    ok, commands, (comments, _, rows) = thd_record(tmp_path, monkeypatch, stdout)
+    assert not ok
+    assert "--at freq=1000000.0 " in commands[1]
+    assert rows[:2] == [["tt", "1e+06", "0.05", "-81.402", "-63.318", "-58.447", "ok"],
+                        ["tt", "1e+06", "0.1", "-75.236", "-57.307", "-52.424", "ok"]]
+    assert all(row[1:2] + row[3:6] == ["", "", "", ""] and "printed no f0_mhz" in row[6] for row in rows[6:])
+
+
 def test_logged_figure(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Note: no. of data rows : 1\nlp_offset_mv = -21.2097\nqn_offset_mv = 0.809\n")
