@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator, NullLocator  # noqa: E402
 
+from .measure import THD_F0_LEVELS  # noqa: E402
 from .results import CORNERS, holds, limit, rows as spec_rows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,13 +25,15 @@ DEFAULT_IB2 = 40.0
 PLOT_BYTES = 150_000
 DPI = 100
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+THD_LOW_HZ = 1e6
+THD_OUTPUTS = ("lp", "bp", "hp")
 
 # the columns of each record, keys (what a row is at) before figures
 SWEEPS = {
     "responses": (("corner", "freq_hz"), ("lp_db", "bp_db", "hp_db")),
     "f0_ib1": (("corner", "ib1_ua", "ib2_ua"), ("f0_mhz", "q", "model_f0_mhz", "model_q")),
     "q_ib2": (("corner", "ib1_ua", "ib2_ua"), ("f0_mhz", "q", "model_f0_mhz", "model_q")),
-    "thd_amplitude": (("corner", "freq_hz", "amp_vpp"), ("thd_db",)),
+    "thd_amplitude": (("corner", "freq_hz", "amp_vpp"), tuple(f"{name}_thd_db" for name in THD_OUTPUTS)),
     "noise_spectrum": (("corner", "freq_hz"), ("vn_nv_rthz", "model_nv_rthz")),
     "mismatch_tt": (("sample",), ("f0_mhz", "lp_offset_mv")),
 }
@@ -341,20 +344,56 @@ def plot_tuning(record, path, x, y, xlabel, ylabel, title, problems):
     save(fig, path, problems)
 
 
-def plot_thd(record, path, problems):
+def spec_of(config, name):
+    found = [spec for spec in spec_rows(config) if spec["name"] == name]
+    if len(found) != 1:
+        raise DatasheetError(f"{config} and its limits hold {len(found)} rows named {name}, expected one")
+    return found[0]
+
+
+def thd_points(record, at_f0):
+    """{amplitude in mVpp: row} of the ok rows at tt, at 1 MHz or at the tt f0, and that frequency."""
+    rows = [row for row in record.rows if row["status"] == "ok" and row["corner"] == "tt"
+            and (row["freq_hz"] != THD_LOW_HZ) == at_f0]
+    frequencies = sorted({row["freq_hz"] for row in rows})
+    if len(frequencies) != 1:
+        where = "besides 1 MHz" if at_f0 else "at 1 MHz"
+        raise DatasheetError(f"{record.label}: {len(frequencies)} frequencies with figures at tt {where}, "
+                             f"expected one")
+    return {row["amp_vpp"] * 1000: row for row in rows}, frequencies[0]
+
+
+def plot_thd(record, path, spec, problems):
+    points, _ = thd_points(record, at_f0=False)
     fig, axis = plt.subplots(figsize=(7, 4.5))
-    series = {}
-    for row in record.rows:
-        if row["status"] == "ok":
-            series.setdefault((row["corner"], row["freq_hz"]), []).append((row["amp_vpp"] * 1000, row["thd_db"]))
-    corners = sorted({corner for corner, _ in series}, key=CORNERS.index)
-    for index, ((corner, frequency), points) in enumerate(sorted(series.items())):
-        label = f"{frequency / 1e6:.3g} MHz" + (f", {corner}" if len(corners) > 1 else "")
-        axis.plot(*zip(*sorted(points)), "o-", label=label, color=f"C{index}")
-    axis.axhline(-40, color="k", linestyle=":", linewidth=1, label="-40 dB at 200 mVpp and 1 MHz")
+    amplitudes = sorted(points)
+    axis.plot(amplitudes, [points[amplitude]["lp_thd_db"] for amplitude in amplitudes], "o-", label="lp, 1 MHz")
+    axis.axhline(spec["max"], color="k", linestyle=":", linewidth=1,
+                 label=f"{spec['max']:g} dB of row {spec['name']}, at 200 mVpp")
     axis.set_xlabel("input amplitude (mVpp)")
     axis.set_ylabel("lp THD (dB)")
-    axis.set_title(f"Low-pass THD at {', '.join(corners)}, IB1 = {DEFAULT_IB1:g} uA, IB2 = {DEFAULT_IB2:g} uA")
+    axis.set_title(f"Low-pass THD at 1 MHz, tt, IB1 = {DEFAULT_IB1:g} uA, IB2 = {DEFAULT_IB2:g} uA")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    save(fig, path, problems)
+
+
+def plot_thd_f0(record, path, spec, problems):
+    points, frequency = thd_points(record, at_f0=True)
+    bound = int(THD_F0_LEVELS[0])
+    fig, axis = plt.subplots(figsize=(7, 4.5))
+    amplitudes = sorted(points)
+    for index, name in enumerate(THD_OUTPUTS):
+        axis.plot(amplitudes, [points[amplitude][f"{name}_thd_db"] for amplitude in amplitudes], "o-",
+                  label=name, color=f"C{index}")
+    axis.axhline(spec["max"], color="k", linestyle=":", linewidth=1,
+                 label=f"{spec['max']:g} dB of row {spec['name']}, worse of lp and bp")
+    axis.axvline(bound, color="k", linestyle="--", linewidth=0.8, alpha=0.5, label=f"{bound} mVpp, where it binds")
+    axis.set_xlabel("input amplitude (mVpp)")
+    axis.set_ylabel("THD (dB)")
+    axis.set_title(f"THD at the tt f0 of {frequency / 1e6:.4g} MHz, IB1 = {DEFAULT_IB1:g} uA, "
+                   f"IB2 = {DEFAULT_IB2:g} uA")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()
@@ -511,15 +550,45 @@ def provenance(record):
     return text
 
 
-def plot_section(title, text, record, keys, image, document, needs):
+def thd_run(record):
+    """The command of the record's thd run."""
+    found = [command for command in record.notes["command"] if re.match(r"signoff sim \S+ thd\b", command)]
+    if len(found) != 1:
+        raise DatasheetError(f"{record.label}: {len(found)} '# command:' lines run the thd bench, expected one")
+    return found[0]
+
+
+def thd_f0_section(record, spec, config, image, document):
+    points, frequency = thd_points(record, at_f0=True)
+    bound, printed = THD_F0_LEVELS
+    lines = ["### Distortion at f0", "",
+             f"The THD of each output at {frequency / 1e6:.4g} MHz, the band-pass f0 that the ac run of "
+             f"{record.label} found at tt (rounded to 1 kHz), against the input amplitude. The figures come from "
+             f"`{thd_run(record)}` on the tree {record.note('tree')}. Netlist: {record.note('netlist')}. "
+             f"Row {spec['name']} of {config} holds the worse of lp and bp at {bound} mVpp to {spec['max']:g} dB or "
+             f"less, at the f0 of every locked corner. Its bench prints hp and the {printed} mVpp figures as well, "
+             "and binds neither. The row's own figures over the corners are in the electrical characteristics "
+             "above.", "",
+             "| input (mVpp) | " + " | ".join(f"{name} THD (dB)" for name in THD_OUTPUTS) + " |",
+             "|---|" + "---|" * len(THD_OUTPUTS)]
+    for amplitude in sorted(points):
+        lines.append(f"| {amplitude:g} | "
+                     + " | ".join(figure(points[amplitude][f"{name}_thd_db"]) for name in THD_OUTPUTS) + " |")
+    return lines + ["", f"![Distortion at f0]({link(image, document)})", ""]
+
+
+def failed_points(record, keys, needs, leaving="the plot leaves"):
+    if not record.failed:
+        return []
+    needs.append(f"{record.label} has {len(record.failed)} failed rows, which the plot needs "
+                 f"(the datasheet lists them)")
+    return [f"These points of {record.label} failed, so {leaving} them out:", "", *failure_list(record, keys), ""]
+
+
+def plot_section(title, text, record, keys, image, document, needs, failures=True):
     """A plot's heading, caption and the failed points that it leaves out."""
     lines = [f"### {title}", "", f"{text} {provenance(record)}", "", f"![{title}]({link(image, document)})", ""]
-    if record.failed:
-        lines += [f"These points of {record.label} failed, so the plot leaves them out:", ""]
-        lines += failure_list(record, keys) + [""]
-        needs.append(f"{record.label} has {len(record.failed)} failed rows, which the plot needs "
-                     f"(the datasheet lists them)")
-    return lines
+    return lines + (failed_points(record, keys, needs) if failures else [])
 
 
 def build(runs, document, images, layout_plot, config, core_config, model, runs_label="runs"):
@@ -537,13 +606,15 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
 
     # plots
     paths = {name: images / f"datasheet_{name}.png"
-             for name in ("responses", "f0_ib1", "q_ib2", "thd", "noise", "mismatch")}
+             for name in ("responses", "f0_ib1", "q_ib2", "thd", "thd_f0", "noise", "mismatch")}
     plot_responses(records["responses"], paths["responses"], problems)
     plot_tuning(records["f0_ib1"], paths["f0_ib1"], "ib1_ua", "f0_mhz", "IB1 (uA)", "band-pass f0 (MHz)",
                 f"f0 against IB1 at IB2 = {DEFAULT_IB2:g} uA", problems)
     plot_tuning(records["q_ib2"], paths["q_ib2"], "ib2_ua", "q", "IB2 (uA)", "Q",
                 f"Q against IB2 at IB1 = {DEFAULT_IB1:g} uA", problems)
-    plot_thd(records["thd_amplitude"], paths["thd"], problems)
+    thd_spec, thd_f0_spec = spec_of(config, "thd"), spec_of(config, "thd_f0")
+    plot_thd(records["thd_amplitude"], paths["thd"], thd_spec, problems)
+    plot_thd_f0(records["thd_amplitude"], paths["thd_f0"], thd_f0_spec, problems)
     plot_noise(records["noise_spectrum"], paths["noise"], problems)
     plot_mismatch(mismatch, paths["mismatch"], problems)
     check_size(layout_plot, problems)
@@ -587,10 +658,14 @@ def build(runs, document, images, layout_plot, config, core_config, model, runs_
                          records["f0_ib1"], ("corner", "ib1_ua", "ib2_ua"), paths["f0_ib1"], document, needs)
     text += plot_section("Q tuning", "Q against IB2, transistors as points and the model dashed.",
                          records["q_ib2"], ("corner", "ib1_ua", "ib2_ua"), paths["q_ib2"], document, needs)
-    text += plot_section("Distortion", "Low-pass THD against the input amplitude at 1 MHz and at the band-pass "
-                         "f0 of tt. The dotted line is the limit of row thd, which holds at 200 mVpp and 1 MHz. The design "
-                         "note \"Low-pass distortion at f0\" discusses the figures at f0.",
-                         records["thd_amplitude"], ("corner", "freq_hz", "amp_vpp"), paths["thd"], document, needs)
+    text += plot_section("Distortion", "Low-pass THD against the input amplitude at 1 MHz and tt. The dotted line "
+                         "is the limit of row thd, which holds at 200 mVpp. The same record gives all three outputs "
+                         "at the tt f0 in the next section.",
+                         records["thd_amplitude"], ("corner", "freq_hz", "amp_vpp"), paths["thd"], document, needs,
+                         failures=False)
+    text += thd_f0_section(records["thd_amplitude"], thd_f0_spec, config, paths["thd_f0"], document)
+    text += failed_points(records["thd_amplitude"], ("corner", "freq_hz", "amp_vpp"), needs,
+                          "both plots and the table leave")
     text += plot_section("Noise", "Band-pass output noise density from .noise, transistors solid and the model "
                          "dashed.", records["noise_spectrum"], ("corner", "freq_hz"), paths["noise"], document,
                          needs)

@@ -117,7 +117,10 @@ def test_missing_record_fails(runs, tmp_path, capsys):
     ("thd_amplitude.csv", ",ok\n", ",fine\n"),
     ("signoff_sasbiq.csv", "f0,tt,10.0,MHz,ext", "f0,tt,10.0,MHz,extracted"),
     ("mismatch_tt.csv", "# tree: none\n", "# three: none\n"),
-    ("thd_amplitude.csv", "# command: none", "#command: none"),
+    ("thd_amplitude.csv", "# command: signoff sim", "#command: signoff sim"),
+    ("thd_amplitude.csv", "tt,1e+07,0.1,-51.98,-46.98,", "tt,1e+07,0.1,-51.98,-46.9.8,"),
+    ("thd_amplitude.csv", "tt,1e+06,0.3,-54.44,-46.44,-40.44,ok", "tt,1e+06,0.3,-54.44,-46.44,,ok"),
+    ("thd_amplitude.csv", "tt,1e+07,0.4,-39.94,-34.94,-27.94,ok", "tt,1e+07,0.4,-39.94,-34.94,inf,ok"),
     ("f0_ib1.csv", "2.0000,10.2000,1.9400,ok", "2.0000,,1.9400,ok"),
     ("q_ib2.csv", "ff_hot,80,25,", "ff_hot,80,40,"),
     ("signoff_sasbiq_core.csv", "row,where,value,unit,netlist", "row,where,value,netlist"),
@@ -129,6 +132,72 @@ def test_garbled_line_fails(runs, tmp_path, capsys, name, old, new):
     assert make(runs, tmp_path) == 1
     message = capsys.readouterr().err
     assert f"{name}:" in message or f"{name}," in message
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def distortion_at_f0(text):
+    return text.split("### Distortion at f0")[1].split("###")[0]
+
+
+def test_thd_at_f0_table(runs, tmp_path):
+    assert make(runs, tmp_path) == 0
+    section = distortion_at_f0((tmp_path / "doc" / "datasheet.md").read_text())
+    assert "at 10 MHz, the band-pass f0 that the ac run of " in section
+    assert ("`signoff sim signoff/sasbiq.toml thd --corner tt --samples 0 --at amp=0.05,0.1,0.15,0.2,0.3,0.4 "
+            "--at freq=1000000.0,10000000.0") in section
+    assert "Row thd_f0 of signoff/sasbiq.toml holds the worse of lp and bp at 100 mVpp to -40 dB" in section
+    assert "the 200 mVpp figures as well, and binds neither" in section
+    assert "| input (mVpp) | lp THD (dB) | bp THD (dB) | hp THD (dB) |" in section
+    assert row_of(section, "50") == ["50", "-58", "-53", "-46"]
+    assert row_of(section, "100") == ["100", "-51.98", "-46.98", "-39.98"]
+    assert row_of(section, "400") == ["400", "-39.94", "-34.94", "-27.94"]
+    assert len([line for line in section.splitlines() if line.startswith("| ")]) == 7
+    assert (tmp_path / "doc" / "img" / "datasheet_thd_f0.png").is_file()
+
+
+def test_thd_columns_in_the_table_follow_the_record(runs, tmp_path):
+    # bp and hp exchanged in the record must come out exchanged
+    path = runs / "thd_amplitude.csv"
+    lines = path.read_text().splitlines()
+    swapped = []
+    for line in lines:
+        cells = line.split(",")
+        if line.startswith("tt,"):
+            cells[4], cells[5] = cells[5], cells[4]
+        swapped.append(",".join(cells))
+    path.write_text("\n".join(swapped) + "\n")
+    assert make(runs, tmp_path) == 0
+    section = distortion_at_f0((tmp_path / "doc" / "datasheet.md").read_text())
+    assert row_of(section, "100") == ["100", "-51.98", "-39.98", "-46.98"]
+
+
+def test_thd_record_without_the_new_columns_fails(runs, tmp_path, capsys):
+    path = runs / "thd_amplitude.csv"
+    lines = path.read_text().splitlines()
+    old = [line if line.startswith("#") else ",".join(line.split(",")[:4] + line.split(",")[6:]) for line in lines]
+    assert old[7] == "corner,freq_hz,amp_vpp,lp_thd_db,status"
+    path.write_text("\n".join(old).replace("lp_thd_db,status", "thd_db,status") + "\n")
+    assert make(runs, tmp_path) == 1
+    message = capsys.readouterr().err
+    assert "thd_amplitude.csv:8: header 'corner,freq_hz,amp_vpp,thd_db,status'" in message
+    assert "lp_thd_db,bp_thd_db,hp_thd_db,status" in message
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def without_f0_rows(text):
+    return "\n".join(line for line in text.splitlines() if not line.startswith("tt,1e+07,")) + "\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("tt,1e+07,0.05,", "tt,2e+07,0.05,"), "2 frequencies with figures at tt besides 1 MHz"),
+    (without_f0_rows, "0 frequencies with figures at tt besides 1 MHz"),
+    (lambda text: text.replace(" thd --corner tt", " ac --corner tt"), "0 '# command:' lines run the thd bench"),
+])
+def test_thd_record_without_one_f0_or_its_run_fails(runs, tmp_path, capsys, change, message):
+    path = runs / "thd_amplitude.csv"
+    path.write_text(change(path.read_text()))
+    assert make(runs, tmp_path) == 1
+    assert f"thd_amplitude.csv: {message}" in capsys.readouterr().err
     assert not (tmp_path / "doc" / "datasheet.md").exists()
 
 
@@ -144,6 +213,19 @@ def test_failed_row_is_listed_and_fails(runs, tmp_path, capsys):
     assert (tmp_path / "doc" / "img" / "datasheet_f0_ib1.png").is_file()
 
 
+def test_failed_thd_point_is_listed_after_the_table(runs, tmp_path, capsys):
+    text = (runs / "thd_amplitude.csv").read_text()
+    old = "tt,1e+07,0.3,-42.44,-37.44,-30.44,ok"
+    assert old in text
+    (runs / "thd_amplitude.csv").write_text(text.replace(old, "tt,1e+07,0.3,,,,failed: hp did not settle"))
+    assert make(runs, tmp_path) == 1
+    assert "thd_amplitude.csv has 1 failed rows" in capsys.readouterr().err
+    section = distortion_at_f0((tmp_path / "doc" / "datasheet.md").read_text())
+    assert "failed, so both plots and the table leave them out" in section
+    assert "- corner tt, freq_hz 1e+07, amp_vpp 0.3: failed: hp did not settle" in section
+    assert "| 300 |" not in section and row_of(section, "400")[1] == "-39.94"
+
+
 def test_failed_row_keeps_figures_empty(runs, tmp_path, capsys):
     text = (runs / "mismatch_tt.csv").read_text()
     (runs / "mismatch_tt.csv").write_text(text.replace("3,9.900,4.0,ok", "3,9.900,,failed: lp did not settle"))
@@ -154,7 +236,7 @@ def test_failed_row_keeps_figures_empty(runs, tmp_path, capsys):
 def test_plots_are_small(runs, tmp_path):
     assert make(runs, tmp_path) == 0
     plots = sorted((tmp_path / "doc" / "img").glob("datasheet_*.png"))
-    assert len(plots) == 6
+    assert len(plots) == 7
     for plot in plots:
         assert plot.read_bytes().startswith(datasheet.PNG_SIGNATURE)
         assert 10_000 < plot.stat().st_size <= datasheet.PLOT_BYTES
