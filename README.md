@@ -31,7 +31,7 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 and the DDCC lags a few degrees at f0, and that lag acts on the high-pass response as a gain a little over 1, larger at high IB2, so hp is taken at Rb/(Ra + Rb) = 0.85 of x, which centres hp at 5 f0 between IB2 = 12.5 and 100 uA. C1 R1/(C2 Rx1) is near 4, so bp swings half as much at f0 as it would with C1 R1 = C2 Rx1, which keeps the conveyors linear at the frequency that the filter selects. The CCCII X resistance Rx goes as about IB^-0.70 in this design (the plan assumed IB^-0.5), because its X stage runs near weak inversion, so f0 goes as about IB1^0.35.
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 and the DDCC lags a few degrees at f0, and that lag acts on the high-pass response as a gain a little over 1, larger at high IB2, so hp is taken at Rb/(Ra + Rb) = 0.85 of x, which centres hp at 5 f0 between IB2 = 12.5 and 100 uA. C1 R1/(C2 Rx1) is near 4, so bp swings half as much at f0 as it would with C1 R1 = C2 Rx1, which keeps the conveyors linear at the frequency that the filter selects. The CCCII X resistance Rx goes as about IB^-0.70 in this design (the plan assumed IB^-0.5), because its X stage runs near weak inversion, so f0 goes as about IB1^0.35, and Q spans about 0.47 to 2.25 over the IB2 range at IB1 = 80 uA (runs/q_ib2.csv, extracted core at tt).
 
 ## Pins
 
@@ -91,7 +91,7 @@ sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget 
 
 The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot and from the records of the tree 5d5f497, the model's f0 = 11.19 MHz, Q = 0.95 and 161 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 52 % and res_high_po sheet 36 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
 
-The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 12 to 24 % low at IB2 = 12.5 uA, because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
+The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 3 to 14 % low at IB2 = 12.5 uA (runs/q_ib2.csv), because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
 
 ## Planted faults
 
@@ -143,7 +143,7 @@ On a fresh machine with the SKY130 PDK under $PDK_ROOT, ngspice, Magic and signo
 
 The other daily commands are `make thd AMP=0.2 FREQ=1e6`, `make model IB1=80u IB2=40u CORNER=ff` (f0, Q, noise and error budget from the model, with no transistor run), `make params` (the model's block parameters at every corner, into runs/params, about 3 minutes), `make ac IB1=80u IB2=40u CORNER=ss VDD=1.71 TEMP=-40` (CORNER=ss or ff picks the locked cold or hot corner from TEMP), one target per bench (thd_f0, tune, qtune, noise, power, stab, bandwidth, bandwidth_default, settle, offset, cccii, ddcc) and `make signoff`, which runs the whole sign-off on both configurations. Every simulation target draws the layout first when a layout script is newer than its GDS. `make layout_plot` remakes doc/img/sasbiq_core.png from the GDS with KLayout's Python module ($PYTHON_EXE). `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), and its plots from the records in runs/ alone, `make record_signoff` copies the figures of the last whole `make signoff` into the two records that it reads (runs/signoff_sasbiq.csv and runs/signoff_sasbiq_core.csv), and `make record_schematic` runs every bench that a row reads on every cell's schematic at the five corners into runs/schematic_sasbiq.csv, the sch column of the results table. Runs outside CI are `python3 runs/extracted_blocks.py -j 4` (each block's shortest bench on the schematic and on the extracted core at ss_cold and ff_hot, into runs/extracted_blocks.md), `make crossings` (each block's shortest bench and settle at the crossing corners, into runs/crossings.md), `make mismatch_split` (the stretch rows split by device, into runs/mismatch_split.md) `python3 runs/supply_budget.py tt ss_cold ff_hot` (supply current by branch, into runs/supply_budget.md), `python3 runs/cccii_rc.py` (Rx of an RC extraction of the drawn CCCII alone against its schematic, into runs/cccii_rc.md) and `python3 runs/cccii_zlag.py tt ff_hot` (the CCCII's Y-to-Z- transfer over IB on the schematic and the drawn cell, into runs/cccii_zlag.md).
 
-`make sweeps` runs the longer sweeps of the extracted core, one `signoff sim` at a time at -j 3 (about 45 minutes, 30 of them the mismatch run), and writes one record in runs/ for each. runs/responses.csv holds the lp, bp and hp gains from 100 kHz to 1 GHz at every locked corner, runs/f0_ib1.csv and runs/q_ib2.csv hold f0 and Q over the IB1 and IB2 ranges at every locked corner beside the model's, runs/thd_amplitude.csv holds the low-pass THD from 50 to 400 mVpp at 1 MHz and at the tt f0, runs/noise_spectrum.csv holds the band-pass noise density at every locked corner beside the model's, and runs/mismatch_tt.csv holds f0 and the low-pass offset of 200 fixed-seed mismatch samples at tt. Each record has its own target as well (make sweep_responses, sweep_f0, sweep_q, sweep_thd, sweep_noise and sweep_mismatch), and `python3 runs/sweeps.py model` fills in the model columns of the three records that have them without running the transistors again.
+`make sweeps` runs the longer sweeps of the extracted core, one `signoff sim` at a time at -j 3 (about 45 minutes, 30 of them the mismatch run), and writes one record in runs/ for each. runs/responses.csv holds the lp, bp and hp gains from 100 kHz to 1 GHz at every locked corner, runs/f0_ib1.csv and runs/q_ib2.csv hold f0 and Q over the IB1 and IB2 ranges at every locked corner beside the model's, runs/thd_amplitude.csv holds the lp, bp and hp THD from 50 to 400 mVpp at 1 MHz and at the tt f0, runs/noise_spectrum.csv holds the band-pass noise density at every locked corner beside the model's, and runs/mismatch_tt.csv holds f0 and the low-pass offset of 200 fixed-seed mismatch samples at tt. Each record has its own target as well (make sweep_responses, sweep_f0, sweep_q, sweep_thd, sweep_noise and sweep_mismatch), and `python3 runs/sweeps.py model` fills in the model columns of the three records that have them without running the transistors again.
 
 ## Tools
 
