@@ -63,6 +63,16 @@ def git(checkout, *arguments):
     return subprocess.run(["git", "-C", str(checkout), *arguments], capture_output=True, text=True)
 
 
+def table(rows):
+    """The record's rows under its header line, as CSV."""
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for row in rows:
+        writer.writerow([row[column] for column in COLUMNS])
+    return text.getvalue()
+
+
 def run_tree(folder, report):
     """Which commit the run was of, and how that is known, as far as its input hashes and start time tell."""
     started = (folder / ".signoff") if (folder / ".signoff").is_file() else folder / "report.json"
@@ -133,11 +143,7 @@ def record(name, source, config, command):
     text.write(f"# netlist: {NETLIST}\n")
     for row, reason in missing.items():
         text.write(f"# not measured: {row}, {reason}\n")
-    writer = csv.writer(text, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for row in rows:
-        writer.writerow([row[column] for column in COLUMNS])
-    return text.getvalue()
+    return text.getvalue() + table(rows)
 
 
 def schematic_run(cores):
@@ -167,11 +173,7 @@ def schematic_run(cores):
     text.write("# netlist: sch is every cell's schematic, as the cells.spice of each bench's run folder shows\n")
     for row in missing:
         text.write(f"# not measured: {row}\n")
-    writer = csv.writer(text, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for row in rows:
-        writer.writerow([row[column] for column in COLUMNS])
-    return text.getvalue()
+    return text.getvalue() + table(rows)
 
 
 def main():
