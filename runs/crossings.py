@@ -35,7 +35,8 @@ def main():
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "--samples", "0",
                "-j", args.cores, "--out", "build/crossings"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures = printed_figures(result.stdout, BENCHES, names)
+    failures = {}
+    figures = printed_figures(result.stdout, BENCHES, names, failures)
 
     missing = [(bench, corner) for bench in BENCHES for corner in names
                if not any(key[0] == bench and corner in values for key, values in figures.items())]
@@ -54,8 +55,9 @@ def main():
                     f"{corner.get('res', 'typical')} |")
     text += ["", "Benches: " + ", ".join(f"{bench} ({about})" for bench, about in BENCHES.items()) + ".", ""]
     if missing:
-        text += ["Runs that printed no figures, so the bench failed there:", ""]
-        text += [f"- {bench} at {corner}" for bench, corner in missing]
+        text += ["Runs that printed no figures, so the bench failed there, with what signoff printed:", ""]
+        text += [f"- {bench} at {corner}" + (f": {failures[(bench, corner)]}" if (bench, corner) in failures else "")
+                 for bench, corner in missing]
         text.append("")
 
     row_values = {}
