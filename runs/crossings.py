@@ -66,14 +66,20 @@ def main():
             row_values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
     text += ["## Rows", "",
              "Every row of the sign-off configuration whose bench ran, at these corners, from the run's values.csv. "
-             "f0_typical and power are bound to tt alone in the specification and are printed for reference only.",
+             "f0_typical and power are bound to tt alone in the specification and are printed for reference only, "
+             "and a row read at several points gives them in the order of its at list.",
              "", "| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for spec in spec_rows(ROOT / "signoff" / "sasbiq.toml"):
         if spec["name"] not in row_values:
             continue
-        where = row_values[spec["name"]]
-        cells = [(f"{where[c]:.4g}" + ("" if holds(spec, where[c]) else ", *missed*")) if c in where else ""
-                 for c in names]
+        cells = []
+        for corner in names:
+            # a row with an at list holds one value per point, under "corner point"
+            found = [value for where, value in row_values[spec["name"]].items()
+                     if where == corner or where.startswith(corner + " ")]
+            text_values = " / ".join(f"{value:.4g}" for value in found)
+            missed = not all(holds(spec, value) for value in found)
+            cells.append(text_values + (", *missed*" if found and missed else ""))
         text.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells) + " |")
 
     text += ["", "## Figures", "", "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
