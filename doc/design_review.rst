@@ -232,6 +232,19 @@ The stretch rows were split by device with `python3 runs/mismatch_split.py` (run
 - lp offset: the DDCC's folded-stage loads XMNL1/2 (7.1 mV each) and XMF1/2 (4.9 and 4.7 mV), then its Z+ sensing pair XN1 and XNZP (3.8 and 3.6 mV). The degenerated pairs have little gm, so these devices referred to the input dominate. Six recorded attempts on the folded stage cost settle or HP flatness (DDCC fold and mirror offset), so the stretch row stays missed.
 - f0: CCCII1's follower XM10 (1.5 %), then CCCII1's bottom mirror XM20 and XM22 (0.83 and 0.77 %). The cheap fix was taken: XM10 at twice its area cut its share from 2.16 to 1.5 %.
 
+In the second release R2 is twice Rx2, so qn carries twice the offset difference of the two CCCIIs to lp. Their X-to-Y offsets at 80 and 40 uA now differ by 3.2 mV or less over the corners (1.1 mV at tt, cccii bench in the whole run on the tree 2febc13), against 4.4 to 7.5 mV before. The stretch rows read, before and after, over 30 samples at tt in the whole runs on the trees 4a95289 and 2febc13, and over the 200 samples of runs/mismatch_tt.csv:
+
+=======================================  ======================  ======================
+figure                                   first release           second release
+=======================================  ======================  ======================
+lp offset, mean -/+ 3 sigma, 30 samples  -50.8 / +52.2 mV        -57.8 / +46.4 mV
+lp offset, 200 samples                   -45.9 / +50.3 mV        -57.0 / +47.7 mV
+f0 sigma/mean, 30 samples                0.0265                  0.0262
+f0 sigma/mean, 200 samples               0.0260                  0.0232
+=======================================  ======================  ======================
+
+The lp offset's mean moved from about +1 to about -5 mV, and its sigma stayed near 17.3 mV. runs/mismatch_split.md was not rerun on the new cells.
+
 Review of the first release
 ---------------------------
 
