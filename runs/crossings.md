@@ -1,6 +1,6 @@
 # Crossing corners
 
-Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.toml ac cccii ddcc power settle --corner x_ss_cold,x_ff_hot_low_supply,x_ss_passives_low,x_ff_passives_high --samples 0 -j 4 --out build/crossings` on the schematic of the tree bd1aab2 (exit status 1). The corners are those of runs/crossings.toml:
+Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.toml ac cccii ddcc power settle --corner x_ss_cold,x_ff_hot_low_supply,x_ss_passives_low,x_ff_passives_high --samples 0 -j 3 --out build/crossings` on the extracted core, with the bias block and the cccii bench's CCCII schematic, of the tree d43826d (exit status 1). The corners are those of runs/crossings.toml:
 
 | corner | process | vdd (V) | temp (C) | res and cap |
 |---|---|---|---|---|
@@ -9,7 +9,11 @@ Written by `python3 runs/crossings.py`, which ran `signoff sim runs/crossings.to
 | x_ss_passives_low | ss | 1.71 | -40 | low |
 | x_ff_passives_high | ff | 1.89 | 85 | high |
 
-Benches: ac (whole filter at the default biases), cccii (one CCCII at IB = 40, 80 and 160 uA), ddcc (the DDCC with R1 and its loads), power (supply power and bias pin headroom), settle (power-up, burst and quiet at the four bias ends).
+Benches: ac (whole filter at the default biases), cccii (one CCCII at IB = 40, 80 and 160 uA), ddcc (the DDCC with R1 and its loads), power (supply power and bias pin headroom), settle (power-up, burst and quiet at the four bias ends and the default biases).
+
+Runs that printed no figures, so the bench failed there, with what signoff printed:
+
+- settle at x_ss_passives_low: the post of bench settle exited with 1: measure settle: /work/main/build/crossings/spec/settle/x_ss_passives_low/settle_160_12.5_slow.raw: bp swings 189.4 mVpp in the burst, under half of the 467.1 mVpp that the ac gain of 2.34 at f0 gives; see build/crossings/spec/settle/x_ss_passives_low/post.log
 
 ## Rows
 
@@ -17,76 +21,87 @@ Every row of the sign-off configuration whose bench ran, at these corners, from 
 
 | row | limit | x_ss_cold | x_ff_hot_low_supply | x_ss_passives_low | x_ff_passives_high |
 |---|---|---|---|---|---|
-| f0_typical | 9 to 11 MHz | 9.185 | 10.86 | 11.19, *missed* | 7.91, *missed* |
-| passband | <= 1 dB | 0.2082 | 0.06114 | 0.1656 | 0.1041 |
-| f0 | 7 to 13 MHz | 9.185 | 10.86 | 11.19 | 7.91 |
-| power | <= 3.3 mW | 2.466 | 3.557, *missed* | 2.617 | 3.877, *missed* |
-| return_balance | <= -40 dB | -52.3 | -45.55 | -54.94 | -47.78 |
-| cccii_headroom | >= 50 mV | 61.58 | 115.4 | 61.58 | 204.8 |
+| f0_typical | 9 to 11 MHz | 9.355 | 10.69 | 11.42, *missed* | 7.719, *missed* |
+| passband | <= 1 dB | 0.04575 | 0.08185 | 0.1535 | 0.1021 |
+| f0 | 7 to 13 MHz | 9.355 | 10.69 | 11.42 | 7.719 |
+| power | <= 3.3 mW | 2.485 | 3.444, *missed* | 2.632 | 3.752, *missed* |
+| return_balance | <= -40 dB | -48.59 | -43.58 | -48.58 | -46.28 |
+| cccii_headroom | >= 50 mV | 23.19, *missed* | -183.7, *missed* | 23.19, *missed* | -188.8, *missed* |
 | ib1_headroom | >= 300 mV | 1017 | 1096 | 1017 | 1279 |
 | ib2_headroom | >= 300 mV | 1053 | 1145 | 1053 | 1326 |
-| settle | <= 1 mV | 0.003187 | 0.0001051 | 0.01263 | 1.143e-05 |
+| passband_q | <= 1 dB |  |  |  |  |
+| ddcc_headroom | >= 50 mV | 70.88 | 53.64 | 57.72 | 57.41 |
 
 ## Figures
 
 | figure | x_ss_cold | x_ff_hot_low_supply | x_ss_passives_low | x_ff_passives_high |
 |---|---|---|---|---|
-| ac.f0_mhz | 9.1848 | 10.855 | 11.189 | 7.9101 |
-| ac.q | 1.1596 | 1.0582 | 1.2926 | 0.83334 |
-| ac.bp_peak_db | 1.8517 | 1.5471 | 3.4771 | -1.7096 |
-| ac.lp_db | -0.010045 | -0.0053297 | -0.0071288 | -0.023259 |
-| ac.hp_db | -0.20821 | -0.061139 | -0.16557 | 0.10407 |
-| ac.gain_err_db | 0.20821 | 0.061139 | 0.16557 | 0.10407 |
-| ac.vcm_db | -52.297 | -45.546 | -54.945 | -47.781 |
-| power.power | 0.0024661 | 0.0035567 | 0.002617 | 0.0038772 |
+| ac.f0_mhz | 9.3548 | 10.688 | 11.417 | 7.7187 |
+| ac.q | 1.0019 | 1.0115 | 1.1091 | 0.80676 |
+| ac.bp_peak_db | -4.9497 | -4.3684 | -3.2442 | -7.9675 |
+| ac.lp_db | -0.045746 | -0.044421 | -0.038581 | -0.06838 |
+| ac.hp_db | 0.013484 | -0.081854 | 0.1535 | -0.10211 |
+| ac.gain_err_db | 0.045746 | 0.081854 | 0.1535 | 0.10211 |
+| ac.vcm_db | -48.595 | -43.577 | -48.579 | -46.283 |
+| power.power | 0.002485 | 0.0034436 | 0.0026322 | 0.0037517 |
 | power.pin1 | 1.0166 | 1.096 | 1.0169 | 1.2789 |
 | power.pin2 | 1.0525 | 1.1449 | 1.0527 | 1.3259 |
-| power.power_mw | 2.4661 | 3.5567 | 2.617 | 3.8772 |
+| power.power_mw | 2.485 | 3.4436 | 2.6322 | 3.7517 |
 | power.ib1_headroom_mv | 1016.6 | 1096 | 1016.9 | 1278.9 |
 | power.ib2_headroom_mv | 1052.5 | 1144.9 | 1052.7 | 1325.9 |
-| cccii.rx_ohm | 456.61 | 436.21 | 456.61 | 420.63 |
-| cccii.rx40_ohm | 805.42 | 711.91 | 805.42 | 686.41 |
-| cccii.rx160_ohm | 289.32 | 280.87 | 289.32 | 267.17 |
-| cccii.offset_mv | -50.791 | -350.72 | -50.791 | -352.25 |
-| cccii.offset40_mv | -59.631 | -362.96 | -59.631 | -364.46 |
-| cccii.offset80_mv | -53.903 | -356.66 | -53.903 | -358.19 |
-| cccii.spare_mv | 61.583 | 115.37 | 61.583 | 204.79 |
-| cccii.beta_p | 1.0043 | 1.0033 | 1.0043 | 1.0062 |
-| cccii.beta_n | 0.9927 | 1.0081 | 0.9927 | 1.0158 |
-| cccii.alpha | 0.78968 | 0.7978 | 0.78968 | 0.80145 |
-| cccii.beta_err_pct | 1.6372 | 3.0592 | 1.6372 | 3.9522 |
-| cccii.cz_ff | 246.34 | 248.53 | 246.34 | 245.56 |
-| cccii.rz_kohm | 247.86 | 191.32 | 247.86 | 200.5 |
-| cccii.cy_ff | 49.459 | 52.695 | 49.459 | 49.376 |
-| cccii.idd_ua | 436.82 | 620.45 | 436.82 | 644.89 |
-| cccii.gx_phase_deg | -1.5126 | -1.4452 | -1.5126 | -1.4199 |
-| cccii.zp_phase_deg | -1.5005 | -2.2525 | -1.5005 | -2.1929 |
-| cccii.zn_phase_deg | -2.4611 | -3.4824 | -2.4611 | -3.3959 |
-| cccii.zp_error_pct | 2.6611 | 3.947 | 2.6611 | 3.8834 |
-| cccii.zn_error_pct | 4.3426 | 6.1488 | 4.3426 | 6.1656 |
-| cccii.gx_phase40_deg | -2.165 | -2.25 | -2.165 | -2.1925 |
-| cccii.zp_phase40_deg | -2.5347 | -3.2009 | -2.5347 | -3.1088 |
-| cccii.zn_phase40_deg | -4.292 | -5.1382 | -4.292 | -4.9856 |
-| cccii.zp_error40_pct | 4.5488 | 5.7407 | 4.5488 | 5.672 |
-| cccii.zn_error40_pct | 7.5333 | 9.5721 | 7.5333 | 9.6739 |
-| settle.settle_20_12p5_slow_mv | 3.237e-05 | 1.944e-05 | 0.00011532 | 2.0255e-06 |
-| settle.settle_20_12p5_fast_mv | 5.3721e-05 | 1.9499e-05 | 1.5514e-05 | 6.4181e-06 |
-| settle.settle_20_100_slow_mv | 1.2796e-06 | 2.838e-08 | 1.9024e-08 | 1.1432e-05 |
-| settle.settle_20_100_fast_mv | 0.00010627 | 3.8288e-07 | 9.1752e-05 | 1.1428e-05 |
-| settle.settle_160_12p5_slow_mv | 0.0030781 | 0.00010511 | 0.012628 | 4.8287e-06 |
-| settle.settle_160_12p5_fast_mv | 0.0031875 | 9.3434e-05 | 0.012584 | 2.7537e-06 |
-| settle.settle_160_100_slow_mv | 1.0104e-08 | 4.5281e-08 | 5.1582e-08 | 3.2539e-08 |
-| settle.settle_160_100_fast_mv | 4.01e-06 | 4.4214e-08 | 6.5203e-06 | 3.794e-08 |
-| settle.settle_mv | 0.0031875 | 0.00010511 | 0.012628 | 1.1432e-05 |
-| ddcc.idd | -0.00053461 | -0.00088827 | -0.00062101 | -0.0008278 |
-| ddcc.vxend | 0.8517 | 0.84351 | 0.85155 | 0.93689 |
-| ddcc.vyend | 0.85498 | 0.85514 | 0.85498 | 0.94507 |
-| ddcc.y_to_x_gain | 0.9735 | 0.93083 | 0.96697 | 0.97214 |
-| ddcc.y_to_x_phase_deg | -2.3145 | -1.9426 | -1.8679 | -2.7291 |
-| ddcc.z_plus_gain | 1.0029 | 1.0252 | 1.0027 | 1.0366 |
-| ddcc.z_plus_phase_deg | -1.1201 | -2.3964 | -1.0266 | -2.4132 |
-| ddcc.z_minus_gain | 1.3491 | 1.3986 | 1.3484 | 1.4201 |
-| ddcc.z_minus_phase_deg | -2.4098 | -3.6517 | -2.1849 | -3.8713 |
-| ddcc.x_offset_mv | -3.2787 | -11.63 | -3.4306 | -8.171 |
-| ddcc.idd_ua | 534.62 | 888.27 | 621.01 | 827.8 |
-| ddcc.input_range_mv | 56.143 | 13.195 | 49.37 | 23.57 |
+| cccii.rx_ohm | 428.87 | 441.77 | 428.87 | 424.82 |
+| cccii.rx40_ohm | 717.46 | 707.48 | 717.46 | 681.98 |
+| cccii.rx160_ohm | 283.78 | 293.14 | 283.78 | 275.74 |
+| cccii.offset_mv | -75.214 | -401.29 | -75.214 | -403.67 |
+| cccii.offset40_mv | -71.168 | -396.83 | -71.168 | -399.29 |
+| cccii.offset80_mv | -69.773 | -396.02 | -69.773 | -398.58 |
+| cccii.spare_mv | 23.191 | -183.65 | 23.191 | -188.84 |
+| cccii.spare20_mv | 25.043 | -41.043 | 25.043 | -47.07 |
+| cccii.spare160_mv | 42.52 | -167.52 | 42.52 | -173.49 |
+| cccii.spare188_mv | 23.191 | -183.65 | 23.191 | -188.84 |
+| cccii.share_ratio | 1.0034 | 1.0759 | 1.0034 | 1.0784 |
+| cccii.share40_ratio | 1.1334 | 1.1426 | 1.1334 | 1.1442 |
+| cccii.hd2x_db | -39.315 | -71.704 | -39.315 | -80.98 |
+| cccii.hd2x40_db | -49.527 | -43.925 | -49.527 | -43.608 |
+| cccii.beta_p | 0.99426 | 1.0166 | 0.99426 | 1.021 |
+| cccii.beta_n | 0.96822 | 1.0261 | 0.96822 | 1.0377 |
+| cccii.alpha | 0.88654 | 0.90956 | 0.88654 | 0.9198 |
+| cccii.beta_err_pct | 4.814 | 6.774 | 4.814 | 8.0807 |
+| cccii.cz_ff | 264.29 | 265.12 | 264.29 | 263.06 |
+| cccii.rz_kohm | 144.33 | 115.94 | 144.33 | 121.37 |
+| cccii.cy_ff | 21.625 | 23.164 | 21.625 | 20.586 |
+| cccii.idd_ua | 442.04 | 594.88 | 442.04 | 620.08 |
+| cccii.gx_phase_deg | -1.0546 | -1.2322 | -1.0546 | -1.2206 |
+| cccii.zp_phase_deg | -1.5529 | -2.3406 | -1.5529 | -2.2676 |
+| cccii.zn_phase_deg | -2.679 | -3.9208 | -2.679 | -3.8055 |
+| cccii.zp_error_pct | 2.7586 | 4.4299 | 2.7586 | 4.5032 |
+| cccii.zn_error_pct | 5.5981 | 7.3903 | 5.5981 | 7.7209 |
+| cccii.gx_phase40_deg | -1.4516 | -1.6481 | -1.4516 | -1.6045 |
+| cccii.zp_phase40_deg | -2.5445 | -3.4437 | -2.5445 | -3.3212 |
+| cccii.zn_phase40_deg | -4.387 and 2 more | -5.7858 and 2 more | -4.387 and 2 more | -5.5783 and 2 more |
+| settle.settle_20_12p5_slow_mv | 6.099e-07 | 0.00010739 |  | 2.7242e-08 |
+| settle.settle_20_12p5_fast_mv | 1.6917e-06 | 4.1823e-05 |  | 3.0159e-06 |
+| settle.settle_20_100_slow_mv | 9.2682e-08 | 6.1824e-09 |  | 3.6615e-08 |
+| settle.settle_20_100_fast_mv | 1.4821e-07 | 6.6587e-09 |  | 3.302e-08 |
+| settle.settle_160_12p5_slow_mv | 2.2103e-05 | 3.2875e-05 |  | 9.7245e-08 |
+| settle.settle_160_12p5_fast_mv | 9.7304e-05 | 2.8021e-05 |  | 4.6877e-05 |
+| settle.settle_160_100_slow_mv | 1.5812e-07 | 1.1523e-08 |  | 4.3992e-09 |
+| settle.settle_160_100_fast_mv | 5.0902e-07 | 1.3069e-08 |  | 7.4973e-09 |
+| settle.settle_80_40_slow_mv | 1.0671e-05 | 5.905e-09 |  | 5.3682e-09 |
+| settle.settle_80_40_fast_mv | 1.4905e-05 | 1.9483e-08 |  | 4.9429e-09 |
+| settle.settle_mv | 9.7304e-05 | 0.00010739 |  | 4.6877e-05 |
+| settle.settle_burst_ratio | 0.51101 | 0.70949 |  | 0.86981 |
+| settle.settle_from_op_mv | 5.3681e-08 | 2.2029e-06 |  | 1.4295e-06 |
+| ddcc.idd | -0.00052323 | -0.00084257 | -0.00060749 | -0.00077908 |
+| ddcc.vxend | 0.85147 | 0.84363 | 0.85131 | 0.93685 |
+| ddcc.vyend | 0.85496 | 0.85509 | 0.85495 | 0.94503 |
+| ddcc.y_to_x_gain | 0.97308 | 0.93282 | 0.96637 | 0.97516 |
+| ddcc.y_to_x_phase_deg | -3.4218 | -2.983 | -2.8585 | -3.8355 |
+| ddcc.z_plus_gain | 0.98676 | 0.98878 | 0.98551 | 0.99702 |
+| ddcc.z_plus_phase_deg | 0.57125 | -0.46149 | -0.043586 | 1.6174 |
+| ddcc.z_minus_gain | 1.314 | 1.3266 | 1.3114 | 1.344 |
+| ddcc.z_minus_phase_deg | -4.44 | -4.7855 | -4.3065 | -3.7771 |
+| ddcc.x_offset_mv | -3.4841 | -11.463 | -3.6378 | -8.1778 |
+| ddcc.idd_ua | 523.23 | 842.57 | 607.49 | 779.08 |
+| ddcc.input_range_mv | 46.397 | 12.877 | 41.185 | 24.343 |
+| ddcc.spare_mv | 70.884 | 53.638 | 57.717 | 57.413 |
