@@ -30,6 +30,7 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 HISTORY = 300
 
 NETLIST = ("ext is the extracted core (sasbiq_core from make layout, parasitics c) with the bias block schematic, "
+           "or in the ddcc bench the DDCC's own extraction, "
            "sch is every cell's schematic, row by row as the cells.spice of each bench's run folder shows")
 
 

@@ -48,14 +48,18 @@ def view(runs, bench, where):
     """sch or ext, from the cells that the run of bench at where simulated.
 
     signoff marks a run with any schematic cell as schematic, so a run of the
-    extracted core with the schematic bias block is read from its netlist.
+    extracted core with the schematic bias block is read from its netlist. The
+    ddcc bench holds the DDCC's own extraction and no core, which is ext too.
     """
     if "sample" in where:
         where = where.split(",")[0] + "_sample_1"
-    cells = runs / bench / where / "cells.spice"
+
+    # signoff names the folder of a point given with --at as tt_ib2_1.25e-05 for "tt ib2=1.25e-05"
+    folder = where.replace(" ", "_").replace("=", "_")
+    cells = runs / bench / folder / "cells.spice"
     if not cells.is_file():
         sys.exit(f"results: {cells} is missing")
-    return "ext" if "sasbiq_core, extracted by Magic" in cells.read_text() else "sch"
+    return "ext" if ", extracted by Magic" in cells.read_text() else "sch"
 
 
 def read_rows(values_csv, config):
@@ -103,7 +107,7 @@ def cell(spec, values, where):
     if where != "mismatch" and where not in spec.get("corners", CORNERS):
         return ""
     found = [item for key, item in values if key[0] == spec["name"]
-             and (key[1] == where or (where == "mismatch" and "sample" in key[1]))]
+             and (key[1].split(" ")[0] == where or (where == "mismatch" and "sample" in key[1]))]
     if not found:
         return ""
     tags = sorted({tag for _, tag in found})
@@ -122,8 +126,8 @@ def table(config, values_csv, report, label, schematic=None):
     intro = f"Figures of {label}."
     if schematic:
         intro += f" Beside them, where it ran, {compared_label}."
-    lines = [intro + " sch marks a schematic simulation and ext the extracted core, a miss is marked "
-             "*missed*, and a blank cell gave no figure in that run.", "",
+    lines = [intro + " sch marks a schematic simulation and ext an extracted layout (the core, or in the "
+             "ddcc bench the DDCC alone), a miss is marked *missed*, and a blank cell gave no figure in that run.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | mismatch |",
              "|---|---|" + "---|" * (len(CORNERS) + 1)]
     for spec in rows(config):

@@ -10,6 +10,8 @@ VALUES = """row,where,value,unit,netlist
 f0,tt,9.45,MHz,schematic
 f0,ss_cold,7.65,MHz,schematic
 cccii_headroom,tt,139.6,mV,schematic
+ddcc_headroom,tt,103.7,mV,schematic
+passband_q,tt ib2=1.25e-05,0.46,dB,schematic
 lp_offset,"tt, 3sigma of 30 samples",-50.8,mV,schematic
 lp_offset,"tt, 3sigma of 30 samples",52.2,mV,schematic
 """
@@ -17,10 +19,12 @@ EXTRACTED = "* sasbiq_core, extracted by Magic\n"
 
 
 def run_folder(top, verdict="OPEN", not_run=()):
-    """A made-up run of signoff/sasbiq.toml: the ac runs hold the extracted core, cccii the schematic."""
+    """A made-up run: ac holds the extracted core, ddcc the extracted DDCC and cccii the schematic."""
     folder = top / "sasbiq"
     for bench, where, text in (("ac", "tt", EXTRACTED), ("ac", "ss_cold", EXTRACTED),
-                               ("ac", "tt_sample_1", EXTRACTED), ("offset", "tt_sample_1", EXTRACTED),
+                               ("ac", "tt_sample_1", EXTRACTED),
+                               ("ac", "tt_ib2_1.25e-05", EXTRACTED), ("offset", "tt_sample_1", EXTRACTED),
+                               ("ddcc", "tt", "* sasbiq_ddcc, extracted by Magic\n"),
                                ("cccii", "tt", "* sasbiq_cccii\n")):
         (folder / "spec" / bench / where).mkdir(parents=True, exist_ok=True)
         (folder / "spec" / bench / where / "cells.spice").write_text(text)
@@ -55,6 +59,8 @@ def test_whole_run_is_recorded_with_its_netlists(tmp_path):
         "f0,tt,9.45,MHz,ext",
         "f0,ss_cold,7.65,MHz,ext",
         "cccii_headroom,tt,139.6,mV,sch",
+        "ddcc_headroom,tt,103.7,mV,ext",
+        "passband_q,tt ib2=1.25e-05,0.46,dB,ext",
         'lp_offset,"tt, 3sigma of 30 samples",-50.8,mV,ext',
         'lp_offset,"tt, 3sigma of 30 samples",52.2,mV,ext',
     ]
