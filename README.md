@@ -108,30 +108,33 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from the record of one `signoff sim --schematic` of the same benches (runs/schematic_sasbiq.csv, written by `make record_schematic`), which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. That run ended SIGNOFF PASS with both of its planted faults caught, and only the two stretch rows are missed. Rows not met are listed in signoff/pending with their reasons. The [datasheet](doc/datasheet.md) gives the same rows as minimum, typical and maximum, with the recorded sweeps and the model beside them. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
-Figures of `signoff run signoff/sasbiq.toml` on the tree a7fcdd7, 2026-12-25. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac tune qtune thd noise power stab bandwidth bandwidth_default settle cccii ddcc model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same tree. sch marks a schematic simulation and ext the extracted core, a miss is marked *missed*, and a blank cell gave no figure in that run.
+Figures of `signoff run signoff/sasbiq.toml` on the tree f1875b7, 2026-12-26. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac bandwidth bandwidth_default cccii ddcc model noise power qtune settle stab thd thd_f0 tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 4 --out build/schematic` on the tree f1875b7 (runs/schematic_sasbiq.csv). sch marks a schematic simulation and ext an extracted layout (the core, or in the ddcc bench the DDCC alone), a miss is marked *missed*, and a blank cell gave no figure in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|---|
-| f0_typical | 9 to 11 MHz | 9.458 ext<br>9.556 sch |  |  |  |  |  |
-| passband | <= 1 dB | 0.268 ext<br>0.01117 sch | 0.02451 ext<br>0.2848 sch | 0.2922 ext<br>0.03572 sch | 0.1842 ext<br>0.015 sch | 0.3291 ext<br>0.2378 sch |  |
-| f0 | 7 to 13 MHz | 9.458 ext<br>9.556 sch | 7.649 ext<br>7.712 sch | 7.836 ext<br>7.881 sch | 11.51 ext<br>11.7 sch | 11.35 ext<br>11.49 sch |  |
-| f0_tuning | >= 1.5 | 2.332 ext<br>2.331 sch | 2.423 ext<br>2.43 sch | 2.232 ext<br>2.234 sch | 2.47 ext<br>2.47 sch | 2.245 ext<br>2.24 sch |  |
-| q_tuning | >= 2.2 | 9.982 ext<br>7.896 sch | 11.47 ext<br>9.244 sch | 9.019 ext<br>7.288 sch | 12.54 ext<br>9.395 sch | 10.8 ext<br>8.023 sch |  |
-| q_tuning_f0 | <= 5 % | 1.444 ext<br>1.029 sch | 1.076 ext<br>0.7702 sch | 0.96 ext<br>0.6737 sch | 1.776 ext<br>1.267 sch | 2.545 ext<br>2.051 sch |  |
-| thd | <= -40 dB | -61.75 ext<br>-62.19 sch | -58.33 ext<br>-58.67 sch | -58.99 ext<br>-59.4 sch | -64.14 ext<br>-64.55 sch | -63.93 ext<br>-64.25 sch |  |
-| noise | <= 400 uV | 237.9 ext<br>231.2 sch | 193.6 ext<br>189.3 sch | 224.7 ext<br>218.7 sch | 249.9 ext<br>242 sch | 306.5 ext<br>295.2 sch |  |
-| power | <= 3.3 mW | 3.243 ext<br>3.241 sch |  |  |  |  |  |
-| stability | >= 45 deg | 64.28 ext<br>62.42 sch | 70.35 ext<br>71.91 sch | 65.22 ext<br>65.4 sch | 64.15 ext<br>59.91 sch | 64.44 ext<br>60.39 sch |  |
-| model_f0 | <= 5 % | 1.924 ext<br>0.2872 sch | 1.423 ext<br>0.3808 sch | 1.828 ext<br>0.2687 sch | 1.883 ext<br>0.3307 sch | 0.9976 ext<br>2.147 sch |  |
-| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -50.77 / 52.23 ext, *missed* |
-| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.02647 ext, *missed* |
-| return_balance | <= -40 dB | -47.72 ext<br>-47.78 sch | -54.46 ext<br>-49.75 sch | -51.99 ext<br>-50.93 sch | -43.06 ext<br>-43.73 sch | -41.15 ext<br>-42.88 sch |  |
-| cccii_headroom | >= 50 mV | 139.7 sch<br>139.7 sch | 61.55 sch<br>61.55 sch | 75.42 sch<br>75.42 sch | 199.1 sch<br>199.1 sch | 205.8 sch<br>205.8 sch |  |
-| ddcc_bandwidth | >= 10 | 14.43 ext<br>22.02 sch | 14.92 ext<br>22.27 sch | 13.4 ext<br>20.12 sch | 16.06 ext<br>24.89 sch | 12.8 ext<br>19.77 sch |  |
-| ddcc_bandwidth_default | >= 15 | 19.26 ext<br>29.32 sch | 19.65 ext<br>29.38 sch | 17.3 ext<br>25.96 sch | 22 ext<br>34.03 sch | 16.87 ext<br>25.96 sch |  |
+| f0_typical | 9 to 11 MHz | 9.483 ext<br>9.52 sch |  |  |  |  |  |
+| passband | <= 1 dB | 0.1658 ext<br>0.3478 sch | 0.1881 ext<br>0.6899 sch | 0.06078 ext<br>0.5271 sch | 0.2042 ext<br>0.2259 sch | 0.21 ext<br>0.1352 sch |  |
+| f0 | 7 to 13 MHz | 9.483 ext<br>9.52 sch | 7.83 ext<br>7.853 sch | 7.607 ext<br>7.612 sch | 11.96 ext<br>12.07 sch | 11.23 ext<br>11.31 sch |  |
+| f0_tuning | >= 1.5 | 2.012 ext<br>2.008 sch | 2.053 ext<br>2.058 sch | 1.924 ext<br>1.923 sch | 2.147 ext<br>2.14 sch | 2.012 ext<br>2.002 sch |  |
+| q_tuning | >= 2.2 | 4.822 ext<br>4.202 sch | 5.274 ext<br>4.685 sch | 4.475 ext<br>3.989 sch | 5.747 ext<br>4.823 sch | 5.661 ext<br>4.585 sch |  |
+| q_tuning_f0 | <= 5 % | 0.3779 ext<br>0.4917 sch | 0.3816 ext<br>0.4758 sch | 0.496 ext<br>0.4658 sch | 0.1757 ext<br>0.3678 sch | 0.7866 ext<br>0.5742 sch |  |
+| thd | <= -40 dB | -68.28 ext<br>-68.32 sch | -60.85 ext<br>-60.76 sch | -61.21 ext<br>-61.02 sch | -75.27 ext<br>-75.65 sch | -74.66 ext<br>-74.93 sch |  |
+| noise | <= 400 uV | 131.2 ext<br>127 sch | 103.8 ext<br>100.9 sch | 129.9 ext<br>126 sch | 130.8 ext<br>126.2 sch | 166.5 ext<br>160 sch |  |
+| power | <= 3.3 mW | 3.206 ext<br>3.204 sch |  |  |  |  |  |
+| stability | >= 45 deg | 57.2 ext<br>55.31 sch | 60.07 ext<br>61.18 sch | 57.18 ext<br>57.31 sch | 58.02 ext<br>53.34 sch | 60.1 ext<br>54.35 sch |  |
+| model_f0 | <= 5 % | 1.491 ext<br>1.036 sch | 1.378 ext<br>1.327 sch | 1.258 ext<br>1.57 sch | 1.511 ext<br>0.573 sch | 0.3822 ext<br>1.682 sch |  |
+| lp_offset (stretch) | -30 to 30 mV |  |  |  |  |  | -57.83 / 46.44 ext, *missed* |
+| f0_sigma (stretch) | <= 0.02 |  |  |  |  |  | 0.02615 ext, *missed* |
+| return_balance | <= -40 dB | -47.77 ext<br>-46.69 sch | -48.8 ext<br>-47.28 sch | -51.05 ext<br>-49.56 sch | -44.56 ext<br>-43.73 sch | -42.69 ext<br>-42.72 sch |  |
+| cccii_headroom | >= 50 mV | 8.674 sch, *missed*<br>8.674 sch, *missed* | 23.19 sch, *missed*<br>23.19 sch, *missed* | 0.6026 sch, *missed*<br>0.6026 sch, *missed* | 20.45 sch, *missed*<br>20.45 sch, *missed* | -188.8 sch, *missed*<br>-188.8 sch, *missed* |  |
+| ddcc_bandwidth | >= 10 | 14.37 ext<br>22.13 sch | 14.09 ext<br>20.81 sch | 13.91 ext<br>20.87 sch | 15.22 ext<br>23.94 sch | 13.07 ext<br>20.68 sch |  |
+| ddcc_bandwidth_default | >= 15 | 17.93 ext<br>27.58 sch | 17.3 ext<br>25.57 sch | 16.76 ext<br>25.14 sch | 19.61 ext<br>30.77 sch | 16.33 ext<br>25.76 sch |  |
 | ib1_headroom | >= 300 mV | 1150 ext<br>1150 sch | 1016 ext<br>1016 sch | 1046 ext<br>1046 sch | 1243 ext<br>1243 sch | 1280 ext<br>1280 sch |  |
 | ib2_headroom | >= 300 mV | 1192 ext<br>1192 sch | 1052 ext<br>1052 sch | 1099 ext<br>1099 sch | 1277 ext<br>1277 sch | 1326 ext<br>1326 sch |  |
-| settle | <= 1 mV | 0.003458 ext<br>9.224e-05 sch | 0.06403 ext<br>0.003138 sch | 0.0008111 ext<br>8.241e-05 sch | 0.09505 ext<br>0.0003083 sch | 0.02493 ext<br>0.0001972 sch |  |
+| settle | <= 1 mV | 7.762e-05 ext<br>4.851e-05 sch | 8.748e-05 ext<br>0.0001504 sch | 5.858e-05 ext<br>1.694e-05 sch | 4.148e-05 ext<br>3.724e-05 sch | 4.946e-05 ext<br>5.362e-05 sch |  |
+| thd_f0 | <= -40 dB | -48.98 ext<br>-47.28 sch | -42.24 ext<br>-41.97 sch | -51 ext<br>-48.99 sch | -43.44 ext<br>-43.49 sch | -43.51 ext<br>-45.26 sch |  |
+| passband_q | <= 1 dB | 0.4576 / 0.09535 ext<br>0.5003 / 0.7608 sch | 0.6026 / 0.4588 ext<br>0.7086 / 1.206 sch, *missed* | 0.4924 / 0.2097 ext<br>0.5925 / 1.013 sch, *missed* | 0.5149 / 0.279 ext<br>0.4925 / 0.5389 sch | 0.7819 / 0.7857 ext<br>0.689 / 0.09216 sch |  |
+| ddcc_headroom | >= 50 mV | 103.7 ext<br>97.79 sch | 81.34 ext<br>77.16 sch | 81.79 ext<br>81.43 sch | 107.4 ext<br>108 sch | 64.14 ext<br>64.23 sch |  |
 <!-- end of results -->
 
 ## Getting started
