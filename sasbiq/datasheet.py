@@ -212,18 +212,34 @@ def row_line(spec, record, corners, reasons):
     met = all(holds(spec, value) for value in values)
     status = "met" if met else ("missed (stretch row)" if spec.get("stretch") else "**missed**")
     at_corners = {row["where"]: row["value"] for row in found if row["where"] in CORNERS}
+
+    # a row read at several biases, where signoff names each point as "tt ib2=1.25e-05"
+    at_points = {}
+    for row in found:
+        corner, _, condition = row["where"].partition(" ")
+        if corner in CORNERS and "=" in condition:
+            at_points.setdefault(corner, {})[condition] = row["value"]
+
+    wanted = spec.get("corners", corners)
     if at_corners:
-        wanted = spec.get("corners", corners)
         least, typical, greatest = spread(at_corners, wanted)
+        typical = figure(typical)
         absent = [corner for corner in wanted if corner not in at_corners]
-        if absent:
-            status += f", no figure at {', '.join(absent)}"
-        if len(wanted) == 1:
-            status += f", at {wanted[0]} alone"
+    elif at_points:
+        least, greatest = min(values), max(values)
+        typical = " / ".join(figure(value) for value in at_points.get("tt", {}).values())
+        conditions = list(dict.fromkeys(condition for points in at_points.values() for condition in points))
+        status += f", at {' and '.join(conditions)} at each corner"
+        absent = [corner for corner in wanted if corner not in at_points]
     else:
-        least, typical, greatest = min(values), None, max(values)
+        least, typical, greatest = min(values), "", max(values)
         status += f", {'; '.join(sorted({row['where'] for row in found}))}"
-    cells = [name, spec["about"], figure(least), figure(typical), figure(greatest), bare_limit(spec),
+        absent = []
+    if absent:
+        status += f", no figure at {', '.join(absent)}"
+    if (at_corners or at_points) and len(wanted) == 1:
+        status += f", at {wanted[0]} alone"
+    cells = [name, spec["about"], figure(least), typical, figure(greatest), bare_limit(spec),
              spec.get("unit", ""), netlist, status]
     return "| " + " | ".join(cells) + " |"
 
@@ -437,24 +453,28 @@ def plot_mismatch(record, path, problems):
 # the document
 
 DESCRIPTION = """\
-sasbiq is a continuous-time biquad filter for SKY130 with low-pass (lp), band-pass (bp) and high-pass (hp) \
-voltage outputs, all three taken at once from one high-impedance input. Its pole frequency f0 sits near 10 MHz. \
-One bias current (IB1) tunes f0 and a second one (IB2) sets Q, which suits the signal channel of an impedance or \
-lock-in analyser. Inside, a DDCC and two CCCIIs drive the grounded MIM capacitors C1 and C2 and the res_high_po \
-resistors R1 and R2, in the current-conveyor universal biquad of Siripongdee and Mekhum ("A Design of \
-Electronically Tunable Voltage-mode Universal Filter with High Input Impedance", section II.C). The block diagram \
-and the transfer functions of the three outputs are in the [README]({readme}#sasbiq)."""
+sasbiq is a continuous-time biquad filter for SKY130 with low-pass (lp), band-pass (bp) and high-pass (hp) voltage \
+outputs, all three taken at once from one high-impedance input. Its pole frequency f0 sits near 10 MHz. One bias \
+current (IB1) tunes f0 and a second one (IB2) sets Q, which suits the signal channel of an impedance or lock-in \
+analyser. Band-pass f0 is read where the phase of bp against vin falls through zero. At low Q the band-pass peak \
+lies above that point and moves further with IB2. Inside, a DDCC and two CCCIIs drive the grounded MIM capacitors \
+C1 and C2 and the res_high_po resistors R1 and R2, in the current-conveyor universal biquad of Siripongdee and \
+Mekhum ("A Design of Electronically Tunable Voltage-mode Universal Filter with High Input Impedance", section \
+II.C). The block diagram and the transfer functions of the three outputs are in the [README]({readme}#sasbiq)."""
 
 PINS = """\
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vin | input | signal input, a gate only, biased at vdd/2 |
-| vcm | input | mid-rail reference at vdd/2, driven through a source resistance |
+| vcm | input | mid-rail reference at vdd/2, driven through a source resistance. The characteristics hold with vcm \
+driven through at most 50 Ohm. A higher source resistance moves f0 and Q |
 | ib1 | input | bias current into the pin from a source at vdd, tunes f0. The pin sits at least 0.3 V below vdd |
 | ib2 | input | bias current into the pin from a source at vdd, sets Q. The pin sits at least 0.3 V below vdd |
 | lp, bp, hp | output | low-pass, band-pass and high-pass outputs for a capacitive next-stage load. hp has a \
-source resistance of about 175 Ohm (Ra parallel to Rb) |"""
+source resistance of about 205 Ohm (Ra parallel to Rb) well above f0, rising toward Rb (1.36 kOhm) near and below \
+f0. lp and hp rest near vcm. bp rests above vcm by CCCII1's X-to-Y offset, which the cccii bench prints at \
+IB = 80 uA as offset80_mv (X minus Y, so negative) |"""
 
 CONDITIONS = """\
 | parameter | min | typ | max | unit |
@@ -465,7 +485,7 @@ CONDITIONS = """\
 | IB2 | 12.5 | 40 | 100 | uA |
 | load on lp and on bp |  |  | 0.5 | pF |
 | load on hp |  |  | 0.25 | pF |
-| vcm source resistance (test board) |  | 50 |  | Ohm |"""
+| vcm source resistance |  | 50 | 50 | Ohm |"""
 
 
 def corner_table(limits):

@@ -103,6 +103,20 @@ def test_one_corner_out_of_limit_is_missed(tmp_path):
         assert line.endswith("| ext | **missed** |")
 
 
+def test_row_read_at_two_biases_gives_both_at_tt(tmp_path):
+    spec = {"name": "passband_q", "about": "passband at both IB2 ends", "max": 1.0, "unit": "dB"}
+    values = {"tt ib2=1.25e-05": 0.46, "tt ib2=0.0001": 0.1, "ff_hot ib2=1.25e-05": 0.78,
+              "ff_hot ib2=0.0001": 1.2}
+    for order in (list(values), list(reversed(values))):
+        path = tmp_path / "signoff.csv"
+        path.write_text(SIGNOFF_HEAD + "".join(f"passband_q,{where},{values[where]},dB,ext\n" for where in order))
+        line = cells(datasheet.row_line(spec, datasheet.read_signoff(path, "signoff.csv"), ("tt", "ff_hot"), {}))
+        assert line[2] == "0.1" and line[4] == "1.2"
+        assert sorted(line[3].split(" / ")) == ["0.1", "0.46"]
+        assert line[8].startswith("**missed**, at ib2=")
+        assert "ib2=1.25e-05" in line[8] and "ib2=0.0001" in line[8] and "no figure" not in line[8]
+
+
 def test_missing_record_fails(runs, tmp_path, capsys):
     (runs / "q_ib2.csv").unlink()
     assert make(runs, tmp_path) == 1
