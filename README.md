@@ -1,6 +1,6 @@
 # sasbiq
 
-sasbiq is an electronically tunable continuous-time biquad for SKY130. From one high-impedance input it gives low-pass, band-pass and high-pass voltage outputs at the same time, with a pole frequency near 10 MHz. It is meant for the signal channel of an impedance or lock-in analyser, where one bias current (IB1) tunes f0 and a second one (IB2) sets Q.
+sasbiq is an electronically tunable continuous-time biquad for SKY130. From one high-impedance input it gives low-pass, band-pass and high-pass voltage outputs at the same time, with a pole frequency near 10 MHz. It is meant for the signal channel of an impedance or lock-in analyser, where one bias current (IB1) tunes f0 and a second one (IB2) sets Q. Band-pass f0 is read where the phase of bp against vin falls through zero. At low Q the band-pass peak lies above that point and moves further with IB2.
 
 The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum ("A Design of Electronically Tunable Voltage-mode Universal Filter with High Input Impedance", section II.C), rebuilt for one 1.8 V supply. A DDCC and two CCCIIs drive the grounded MIM capacitors C1 and C2 and the res_high_po resistors R1 and R2.
 
@@ -31,7 +31,7 @@ The circuit is the current-conveyor universal biquad of Siripongdee and Mekhum (
 | bp | s/(C1 R1) / D | peak Rx2/R2 at f0 |
 | lp | 1/(C1 C2 R1 Rx1) / D | unity at DC |
 
-D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 and the DDCC lags a few degrees at f0, and that lag acts on the high-pass response as a gain a little over 1, larger at high IB2, so hp is taken at Rb/(Ra + Rb) = 0.85 of x, which centres hp at 5 f0 between IB2 = 12.5 and 100 uA. C1 R1/(C2 Rx1) is near 4, so bp swings half as much at f0 as it would with C1 R1 = C2 Rx1, which keeps the conveyors linear at the frequency that the filter selects. The CCCII X resistance Rx goes as about IB^-0.70 in this design (the plan assumed IB^-0.5), because its X stage runs near weak inversion, so f0 goes as about IB1^0.35, and Q spans about 0.47 to 2.25 over the IB2 range at IB1 = 80 uA (runs/q_ib2.csv, extracted core at tt).
+D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X voltage is the high-pass output before the tap. The damping path through CCCII2 and the DDCC lags a few degrees at f0, and that lag acts on the high-pass response as a gain a little over 1, larger at high IB2, so hp is taken at Rb/(Ra + Rb) = 0.85 of x, which centres hp at 5 f0 between IB2 = 12.5 and 100 uA. C1 R1/(C2 Rx1) is near 4, so bp swings half as much at f0 as it would with C1 R1 = C2 Rx1, which holds low-pass and band-pass THD at f0 within row thd_f0 at 100 mVpp. At 200 mVpp and -40 C the DDCC's X output clamps. The CCCII X resistance Rx goes as about IB^-0.67 in this design (the plan assumed IB^-0.5), because its X stage runs near weak inversion, so f0 goes as about IB1^0.34. At tt the cccii bench reads Rx = 682 Ohm at 40 uA and 270 Ohm at 160 uA, and row f0_tuning reads 2.01 over the 8:1 range of IB1, both in the whole sign-off run of the tree f1875b7. Q spans about 0.47 to 2.25 over the IB2 range at IB1 = 80 uA (runs/q_ib2.csv, extracted core at tt).
 
 ## Pins
 
@@ -39,10 +39,10 @@ D = s^2 + s R2/(C1 R1 Rx2) + 1/(C1 C2 R1 Rx1), with R1 = Ra + Rb. The DDCC's X v
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vin | input | signal input, a gate only, biased at vdd/2 |
-| vcm | input | mid-rail reference, vdd/2 through a source resistance (50 Ohm on the test board) |
+| vcm | input | mid-rail reference, vdd/2 through a source resistance (50 Ohm on the test board). The characteristics hold with vcm driven through at most 50 Ohm. A higher source resistance moves f0 and Q |
 | ib1 | input | bias current into the pin from a source at vdd, 20 to 160 uA (default 80 uA), tunes f0. The pin sits at least 0.3 V below vdd |
 | ib2 | input | bias current into the pin from a source at vdd, 12.5 to 100 uA (default 40 uA), sets Q. The pin sits at least 0.3 V below vdd |
-| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 205 Ohm (Ra parallel to Rb) |
+| lp, bp, hp | output | low-pass, band-pass and high-pass outputs, each for a capacitive next-stage load of up to 0.5 pF (hp 0.25 pF). hp has a source resistance of about 205 Ohm (Ra parallel to Rb) well above f0, rising toward Rb (1.36 kOhm) near and below f0. lp and hp rest near vcm. bp rests above vcm by CCCII1's X-to-Y offset, which the cccii bench prints at IB = 80 uA as offset80_mv (X minus Y, so negative) |
 
 The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which sasbiq ties together.
 
@@ -56,7 +56,7 @@ The core has two more ports, x (the DDCC's X) and xs (its feedback gate), which 
 | sasbiq_cccii | cells/sasbiq_cccii.spice | translinear class-AB CCCII, used twice, its loop NMOS in isolated p-wells with the body on the source, both halves of its X stage at equal gm/I so that they carry equal signal, and its cascode gates from replica stacks |
 | sasbiq_bias | cells/sasbiq_bias.spice | low-voltage cascode inputs for ib1 and ib2, 1:1 copies to each CCCII, and the DDCC's own bias from a resistor reference, which does not follow IB1 |
 
-Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS. The top level and the bias block carry an estimated wire capacitance on each net. The drawn cells (core, DDCC and CCCII) carry none, because an ideal capacitor fails LVS and the extraction of their layout gives the wiring. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order and its source resistance drops out of f0 and Q. The CCCIIs' Z- outputs lag their X currents, which leaves a residue in phase with x, so the DDCC's Z- is drawn at 4/3 of its X current to cancel it.
+Every cell is a hand-written SPICE subcircuit with drain and source areas on each MOS. The top level and the bias block carry an estimated wire capacitance on each net. The drawn cells (core, DDCC and CCCII) carry none, because an ideal capacitor fails LVS and the extraction of their layout gives the wiring. Every return current into vcm comes back through a Z- output or through R2, so the vcm pin carries no signal current to first order. The CCCIIs' Z- outputs lag their X currents, which leaves a residue in phase with x, so the DDCC's Z- is drawn at 4/3 of its X current to cancel it.
 
 The DDCC's bias is the current of a res_high_po string with one NMOS diode across vdd, copied at 2:1 (about 20 uA at tt). It holds the DDCC's loop bandwidth and its pairs' range whatever IB1 is, so the DDCC stays at 10 f0 or more at IB1 = 20 uA. It needs no start-up circuit.
 
@@ -74,7 +74,7 @@ The filter core is drawn by a Magic Tcl script from the kit's device generators,
 
 ![sasbiq_core layout](doc/img/sasbiq_core.png)
 
-The core is 418.8 um by 412.1 um, or 0.173 mm2 (the area figure of signoff's LVS). Most of it is the array of 35.4 um MIM units (53,675 um2 with its dummy ring). The DDCC takes 25,456 um2 and each CCCII 7,294 um2. A compact core is later work.
+The core is 418.8 um by 412.1 um, or 0.173 mm2. Most of it is the array of 35.4 um MIM units (53,675 um2 with its dummy ring). The DDCC takes 25,456 um2 and each CCCII 7,294 um2. The three areas are the figures of signoff's LVS in the whole run of signoff/sasbiq_core.toml on the tree f1875b7. A compact core is later work.
 
 The layout keeps the matching that the offset and f0 spread need:
 - The DDCC's two input pairs are each split ABBA along one row with end dummies, every piece in its own p-well and its own n-well compartment inside one deep n-well, tapped to its source, so every piece sees its well wall 1.065 um from its gate on both sides. The fold sources XMF1/2 and the NMOS mirror XMNL1/2 are in common centroid with dummies, and the Z+ sensing copies are interdigitated.
@@ -91,7 +91,7 @@ sasbiq/model.py predicts f0, Q, the band-pass output noise and the error budget 
 
 The figures come from the model's own block benches (benches/model_cccii.sp at six currents and three Y levels, benches/model_ddcc.sp with the bias block and R1 as load, benches/model_passives.sp with one unit of each passive), simulated on the sign-off netlist of the corner. `make params` runs them through the model bench at every locked corner and writes runs/params/CORNER.json with the tree and the command. `make model IB1=80u IB2=40u CORNER=ff` then prints, for example at ff_hot and from the records of the tree 5d5f497, the model's f0 = 11.19 MHz, Q = 0.95 and 161 uVrms of noise, with the noise of each block and each term's share of the f0 and Q spread over the corners (MIM capacitance 52 % and res_high_po sheet 36 % of the f0 spread). An unknown corner, a bias out of range or a missing or damaged record stops it with an error.
 
-The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. On the tree 8c9d8e4 it read 1.00 % (ff_hot) to 1.92 % (tt) against the extracted core, and 0.27 to 2.15 % against the schematic (ff_hot the largest). The model's Q is 3 to 14 % low at IB2 = 12.5 uA (runs/q_ib2.csv), because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width: the filter's f0 falls by 25 % while the model stays, and model_f0 fails.
+The model bench (bench model in signoff/sasbiq.toml) runs those block benches and the whole filter's AC at IB2 = 12.5, 40 and 100 uA on one netlist, and prints model.f0_error_pct, the worst f0 error of the three, for the row model_f0. In the whole sign-off run of the tree f1875b7 it read 0.38 % (ff_hot) to 1.51 % (ff_cold) against the extracted core, and in the schematic record of the same tree (runs/schematic_sasbiq.csv) 0.57 % (ff_cold) to 1.68 % (ff_hot). The model's Q is 3 to 14 % low at IB2 = 12.5 uA (runs/q_ib2.csv), because the drawn CCCII's extra lag is not in its schematic block bench (design note on the filter model against the transistors). Its planted fault, tests/faults/ib1_copy_half.patch, draws the bias block's IB1 copy into CCCII1 at half width. The filter's f0 falls while the model stays, and model_f0 reads 25.1 to 28.4 % over the corners in the same sign-off run, so the row fails.
 
 ## Planted faults
 
@@ -105,7 +105,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ## Results
 
-The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block (ext), and from the record of one `signoff sim --schematic` of the same benches (runs/schematic_sasbiq.csv, written by `make record_schematic`), which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. That run ended SIGNOFF PASS with both of its planted faults caught, and only the two stretch rows are missed. Rows not met are listed in signoff/pending with their reasons. The [datasheet](doc/datasheet.md) gives the same rows as minimum, typical and maximum, with the recorded sweeps and the model beside them. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
+The table below is written by `python3 -m sasbiq.results` from the last whole `signoff run signoff/sasbiq.toml`, which simulates the extracted core with the schematic bias block, and the ddcc bench the DDCC's own extraction (ext), and from the record of one `signoff sim --schematic` of the same benches (runs/schematic_sasbiq.csv, written by `make record_schematic`), which simulates every cell's schematic (sch). Each row is one row of the specification's locked limits, or one of our own rows from the design review, at each corner. The mismatch column holds the 30-sample statistic at tt. signoff labels every run that holds a schematic cell as a schematic one, so the table reads each run's netlist to tell ext from sch. cccii_headroom reads the operating points of the CCCII's named devices, which the extraction renumbers, so its bench runs the schematic CCCII in both. That run ended SIGNOFF OPEN with both of its planted faults caught, and it missed cccii_headroom and the two stretch rows. Rows not met are listed in signoff/pending with their reasons. The [datasheet](doc/datasheet.md) gives the same rows as minimum, typical and maximum, with the recorded sweeps and the model beside them. runs/extracted_blocks.md puts each block's shortest bench side by side on the schematic and on the extracted core at ss_cold and ff_hot.
 
 <!-- results: written by python3 -m sasbiq.results -->
 Figures of `signoff run signoff/sasbiq.toml` on the tree f1875b7, 2026-12-26. Beside them, where it ran, `signoff sim signoff/sasbiq.toml ac bandwidth bandwidth_default cccii ddcc model noise power qtune settle stab thd thd_f0 tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0 -j 4 --out build/schematic` on the tree f1875b7 (runs/schematic_sasbiq.csv). sch marks a schematic simulation and ext an extracted layout (the core, or in the ddcc bench the DDCC alone), a miss is marked *missed*, and a blank cell gave no figure in that run.
