@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). The first release was then reviewed as netlists, benches, layout and records (S1 to S9), and the plan of the second release once more (P1 to P5). Before the corners were closed each block's shortest bench and the settle bench ran once at four crossing corners, and every row held there (runs/crossings.md). Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
+The review of the plan found the faults DR1 to DR8, and a later reading of it the case headed "Wire capacitance after layout". The first transistor cut was then reviewed as netlists and waveforms (R1 to R7), the revised plan was read once more (V1 to V5), and each change made after that to reach the rows was reviewed by nodal algebra before it was kept (T1 to T3). The first release was then reviewed as netlists, benches, layout and records (S1 to S9), and the plan of the second release once more (P1 to P5). Before the corners were closed each block's shortest bench and the settle bench ran once at four crossing corners (runs/crossings.md). Every row read there that binds at every corner held, except cccii_headroom and the settle burst at the slow crossing corner with low passives, which are listed in signoff/pending. Each row gives the case that fails, how serious it is, the fix or the reason for none, and the bench or row that covers it.
 
 Unless a row says otherwise, each figure comes from the whole ``signoff run signoff/sasbiq.toml`` on commit e98f309, simulated on the schematic netlists at the five locked corners. No layout is drawn yet, so no figure here comes from an extracted netlist. Rows not met are in signoff/pending. The core has since been drawn, and the whole run on the tree 4b7b15e simulated its extraction. Where a row below names an extracted figure it comes from that run, and the README's results table gives every row on both netlists.
 
