@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator, NullLocator  # noqa: E402
 
 from .measure import THD_F0_LEVELS  # noqa: E402
-from .results import CORNERS, holds, limit, rows as spec_rows  # noqa: E402
+from .results import CORNERS, holds, limit, point, rows as spec_rows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_IB1 = 80.0
@@ -216,7 +216,7 @@ def row_line(spec, record, corners, reasons):
     # a row read at several biases, where signoff names each point as "tt ib2=1.25e-05"
     at_points = {}
     for row in found:
-        corner, _, condition = row["where"].partition(" ")
+        corner, condition = point(row["where"])
         if corner in CORNERS and "=" in condition:
             at_points.setdefault(corner, {})[condition] = row["value"]
 

@@ -44,6 +44,12 @@ def unmeasured(report, measured):
             for item in items if item["status"] == "error" or item["name"] not in measured}
 
 
+def point(where):
+    """The corner and the --at condition of a values.csv where: ("tt", "ib2=1.25e-05") for "tt ib2=1.25e-05"."""
+    corner, _, condition = where.partition(" ")
+    return corner, condition
+
+
 def view(runs, bench, where):
     """sch or ext, from the cells that the run of bench at where simulated.
 
@@ -107,7 +113,7 @@ def cell(spec, values, where):
     if where != "mismatch" and where not in spec.get("corners", CORNERS):
         return ""
     found = [item for key, item in values if key[0] == spec["name"]
-             and (key[1].split(" ")[0] == where or (where == "mismatch" and "sample" in key[1]))]
+             and (point(key[1])[0] == where or (where == "mismatch" and "sample" in key[1]))]
     if not found:
         return ""
     tags = sorted({tag for _, tag in found})
